@@ -86,11 +86,84 @@ def _mosfet_gate(statement):
     return 2
 
 
-def break_loop(netlist_text, node="in", new_node="in_gate"):
-    """Move every MOSFET gate on node (or its parasitic pieces) of subcircuit csa to new_node.
+def _element_nodes(statement):
+    """Kind of an element (mosfet, resistor, capacitor or other) and the token indices of its nodes.
 
-    new_node is appended to the port list of csa. Returns the new text and the
-    count of moved gates.
+    An element of another kind gives every token before its first parameter. Its model
+    name is among them, which matters only for a model named like a piece of the node.
+    """
+    tokens = statement.tokens
+    letter = tokens[0][0].lower()
+    if letter == ".":
+        return "other", []
+    if _mosfet_gate(statement) is not None:
+        return "mosfet", [1, 2, 3, 4]
+    if letter in "rc":
+        if len(tokens) < 3:
+            raise LoopBreakError(f"line {statement.first_line + 1}: element {tokens[0]} has fewer than two nodes")
+        return ("resistor" if letter == "r" else "capacitor"), [1, 2]
+    if letter == "x":
+        return "other", list(range(1, _parameter_start(tokens, 1) - 1))
+    return "other", list(range(1, _parameter_start(tokens, 1)))
+
+
+def _component(neighbours, start, removed):
+    found = {start}
+    stack = [start]
+    while stack:
+        for other in neighbours[stack.pop()]:
+            if other != removed and other not in found:
+                found.add(other)
+                stack.append(other)
+    return found
+
+
+def _break_node(neighbours, gate_pieces, anchored):
+    """Break node of the resistive network and its gate side, or None.
+
+    A node is valid when every other gate-bearing piece lies in a component that
+    touches it and holds no anchored piece. The valid node with the smallest gate
+    side wins, the first in netlist order on a tie.
+    """
+    best = None
+    for candidate in neighbours:
+        side = set()
+        seen = set()
+        for start in neighbours[candidate]:
+            if start in seen:
+                continue
+            component = _component(neighbours, start, candidate)
+            seen |= component
+            if component & gate_pieces:
+                side |= component
+        if not side or side & anchored or gate_pieces - {candidate} - side:
+            continue
+        if best is None or len(side) < len(best[1]):
+            best = (candidate, side)
+    return best
+
+
+def break_loop(netlist_text, node="in", new_node="in_gate"):
+    """Open the loop of subcircuit csa between node (with its parasitic pieces) and the MOSFET gates on it.
+
+    The pieces of node are node itself and the names node__* and node.*, joined by the
+    R elements whose two nodes are both pieces. A piece is anchored when it is node
+    itself or carries a terminal of anything other than a MOSFET gate, a resistor of
+    that network or a C element. The drain, source and bulk of a MOSFET anchor, and so
+    does every instance that is not a MOSFET (a MIM capacitor or a kit resistor), a
+    diode, a source and an R element that leaves the network. C elements are taken as
+    parasitics and stay on their pieces.
+
+    Where removing one piece leaves no part of the network that holds both a gate and
+    an anchored piece, the loop is opened at that piece, and at the one with the fewest
+    pieces on its gate side when several qualify. The resistors from it into the gate
+    side and any gate on it move to new_node, so the gate resistors and the capacitors
+    on their pieces stay in the loop. Otherwise the gate terminals themselves move to
+    new_node.
+
+    new_node is appended to the port list of csa. Returns the new text and the count
+    of MOSFET gates on the new_node side. Behind a break node most of these keep their
+    pieces and are reached from new_node through the gate resistors.
     """
     lines = netlist_text.splitlines(keepends=True)
     statements = _statements(lines)
@@ -131,19 +204,51 @@ def break_loop(netlist_text, node="in", new_node="in_gate"):
             new_node.lower() == token.lower() for statement in body for token in statement.tokens):
         raise LoopBreakError(f"node {new_node} already exists in csa")
 
-    # gates on the node
-    edits = []
+    # pieces of the node
+    gates = []
+    resistors = []
+    anchored = {node.lower()}
+    neighbours = {node.lower(): set()}
     for statement in body:
-        gate = _mosfet_gate(statement)
-        if gate is not None and piece.fullmatch(statement.tokens[gate]):
-            edits.append((statement.places[gate], new_node))
-    if not edits:
+        kind, nodes = _element_nodes(statement)
+        names = [statement.tokens[index].lower() for index in nodes]
+        on_piece = [bool(piece.fullmatch(name)) for name in names]
+        if kind == "resistor" and all(on_piece):
+            resistors.append((statement, names))
+            for name in names:
+                neighbours.setdefault(name, set())
+            if names[0] != names[1]:
+                neighbours[names[0]].add(names[1])
+                neighbours[names[1]].add(names[0])
+            continue
+        for index, name, on in zip(nodes, names, on_piece):
+            if not on:
+                continue
+            neighbours.setdefault(name, set())
+            if kind == "mosfet" and index == 2:
+                gates.append((statement, name))
+            elif kind != "capacitor":
+                anchored.add(name)
+    if not gates:
         raise LoopBreakError(f"no MOSFET gate of csa is on {node}")
+
+    # break node, or the gates themselves
+    edits = []
+    found = _break_node(neighbours, {name for _, name in gates}, anchored)
+    if found is None:
+        edits += [(statement.places[2], new_node) for statement, _ in gates]
+    else:
+        breaking, side = found
+        edits += [(statement.places[2], new_node) for statement, name in gates if name == breaking]
+        for statement, names in resistors:
+            for end, other in ((0, 1), (1, 0)):
+                if names[end] == breaking and names[other] in side:
+                    edits.append((statement.places[1 + end], new_node))
     line_index, _, port_stop = header.places[port_end - 1]
     edits.append(((line_index, port_stop, port_stop), f" {new_node}"))
 
-    # apply from the right so earlier columns stay valid
+    # edits from the right
     for (line_index, start, stop), text in sorted(edits, key=lambda edit: edit[0], reverse=True):
         line = lines[line_index]
         lines[line_index] = line[:start] + text + line[stop:]
-    return "".join(lines), len(edits) - 1
+    return "".join(lines), len(gates)
