@@ -1,32 +1,48 @@
 SHELL := /bin/bash
+BASE_PYTHON := $(shell command -v python3)
+VENV := .venv
+
+# The venv's python3 is also the one that signoff's command benches and fault builds start.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
 BENCHES := pulse noise supply loop powerup
+TABLE := design/csa/sizes.yaml
 
 # each stage prints its own time, which .ci/run collects
 define timed
 	@start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: run test build schematic netlist benches models layout pytest signoff pending clean
+.NOTPARALLEL: run test
 
-run: build
-	$(call timed,run,$(PYTHON) -m inigm.cli run --corner tt)
+.PHONY: run test setup build schematic netlist benches models layout pytest signoff pending clean
 
-test: build
+run: setup netlist benches models
+	$(call timed,run,$(PYTHON) -m inigm.cli run --corner tt -j $(JOBS))
+
+test: setup build
 	$(call timed,pytest,$(PYTHON) -m pytest -q)
 	$(call timed,signoff,signoff run signoff/csa.toml -j $(JOBS))
 	@$(MAKE) --no-print-directory pending
 
+# the venv is made again whenever pyproject.toml changes
+setup: $(VENV)/installed
+	@mkdir -p "$$HOME/.xschem"
+
+$(VENV)/installed: pyproject.toml
+	$(call timed,setup,rm -rf $(VENV) && $(BASE_PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install -q -e . && touch $@)
+
 build: netlist benches models layout
 
-# draws design/csa/csa.sch and csa.sym from the device table; their committed copies are checked by pytest
+# the committed design/csa/csa.sch and csa.sym, which pytest holds to the table
 schematic:
 	$(PYTHON) -m inigm.schematic render
 
+# drawn again from the table beside the netlist, so an edit of the table needs no other step
 netlist: build/csa/csa.spice
-build/csa/csa.spice: design/csa/csa.sch design/csa/csa.sym design/csa/sizes.yaml inigm/schematic.py
+build/csa/csa.spice: $(TABLE) $(wildcard inigm/templates/*) inigm/schematic.py inigm/devices.py
 	$(call timed,netlist,$(PYTHON) -m inigm.schematic netlist)
 
 benches: $(BENCHES:%=build/benches/%.spice)
@@ -37,11 +53,15 @@ models: build/models/tt.spice
 build/models/tt.spice: signoff/csa.limits.toml inigm/corners.py
 	$(call timed,models,$(PYTHON) -m inigm.corners > /dev/null)
 
+# Magic works in build/csa/magic, and its GDS replaces build/csa/csa.gds only once it is whole,
+# so a table that fails its check or cannot be drawn leaves the last good layout in place.
 layout: build/csa/csa.gds
-build/csa/csa.gds: layout/csa.tcl $(wildcard layout/*.tcl) design/csa/sizes.yaml
-	@mkdir -p build/csa
+build/csa/csa.gds: $(wildcard layout/*.tcl) $(TABLE) inigm/devices.py
+	@$(PYTHON) -m inigm.devices --check $(TABLE) > /dev/null
+	@mkdir -p build/csa/magic
 	$(call timed,layout,magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa.tcl < /dev/null > build/csa/magic.log 2>&1 || { tail -20 build/csa/magic.log; exit 1; })
-	@test -s build/csa/csa.gds || { echo "layout: magic wrote no build/csa/csa.gds"; exit 1; }
+	@test -s build/csa/magic/csa.gds || { echo "layout: magic wrote no build/csa/magic/csa.gds"; exit 1; }
+	@mv build/csa/magic/csa.gds $@
 
 pytest:
 	$(call timed,pytest,$(PYTHON) -m pytest -q)

@@ -2,10 +2,9 @@ import os
 import sys
 from pathlib import Path
 
-from inigm import runner, trim
+from inigm import runner, specification, trim
 
 TRIM_TABLE = Path("trim/csa.csv")
-CONDITIONS = ("cd", "qin", "cload", "high_gain", "fast", "ramp")
 
 
 def _required(environment, key):
@@ -31,12 +30,12 @@ def run(name, environment=None, table=TRIM_TABLE):
                            _required(environment, "SIGNOFF_RES"))
     conditions = {"vdd": _required(environment, "SIGNOFF_VDD"),
                   "temperature": _required(environment, "SIGNOFF_TEMP")}
-    for key in CONDITIONS:
+    for key in specification.SETTINGS:
         value = environment.get(f"SIGNOFF_{key.upper()}", "").strip()
         if value:
             conditions[key] = value
 
-    # signoff points ngspice at its own start-up file; otherwise the run folder gets one
+    # start-up file of ngspice, unless signoff gives one
     extra = {} if environment.get("SPICE_USERINIT_DIR") else runner.spiceinit(folder)
     return runner.run_bench(name, folder, netlist, header, conditions, codes, environment=extra)
 

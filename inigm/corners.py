@@ -1,13 +1,13 @@
 import argparse
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from inigm import project, specification
+from inigm.specification import LIMITS
 from inigm.kit import KitError, kit_file
 
-LIMITS = Path("signoff/csa.limits.toml")
 MODELS = Path("build/models")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 LEVELS = ("typ", "low", "high")
@@ -30,10 +30,7 @@ class Corner:
 def read_corners(limits=LIMITS):
     """The [[corner]] tables of a limits file, by name."""
     path = Path(limits)
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CornerError(f"cannot read {path}: {error}") from error
+    table = specification.load(path, CornerError)
     corners = {}
     for entry in table.get("corner", []):
         try:
@@ -94,6 +91,8 @@ def model_lines(process, res="typ", cap="typ", mismatch=False, library=None):
         text = text.replace("parameters_res_nom", f"parameters_res_{res}")
         text = text.replace("parameters_cap_nom", f"parameters_cap_{cap}")
         text = text.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
+
+    # every file it loads
     for path in re.findall(r"^\.include (\S+)", text, re.M):
         if not Path(path).is_file():
             raise CornerError(f"model file {path} does not exist")
@@ -117,13 +116,14 @@ def write_models(corners, folder=MODELS, library=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m inigm.corners",
                                      description="write the corner model files of the batch runner and CACE")
-    parser.add_argument("--limits", default=str(LIMITS))
-    parser.add_argument("--out", default=str(MODELS))
+    parser.add_argument("--limits", type=project.given, help=f"default {LIMITS}")
+    parser.add_argument("--out", type=project.given, help=f"default {MODELS}")
     args = parser.parse_args(argv)
     try:
-        for path in write_models(read_corners(args.limits), args.out):
+        project.enter()
+        for path in write_models(read_corners(args.limits or LIMITS), args.out or MODELS):
             print(path)
-    except CornerError as error:
+    except ValueError as error:
         print(f"corners: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,7 +1,11 @@
+import argparse
 import re
+import sys
 from pathlib import Path
 
 import yaml
+
+from inigm import project
 
 TERMINALS = {
     "fet": ("d", "g", "s", "b"),
@@ -11,6 +15,7 @@ TERMINALS = {
 }
 PARAMETERS = {"fet": ("w", "l", "nf"), "res": ("l",), "cap": ("w", "l"), "pnp": ()}
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
+TABLE = Path("design/csa/sizes.yaml")
 
 
 class TableError(ValueError):
@@ -29,7 +34,7 @@ def kind(model):
     raise TableError(f"unknown device model {model}")
 
 
-def load(path="design/csa/sizes.yaml"):
+def load(path=TABLE):
     """The device table, checked: every device named once, every terminal on a net, sizes positive."""
     try:
         table = yaml.safe_load(Path(path).read_text())
@@ -43,6 +48,7 @@ def load(path="design/csa/sizes.yaml"):
     if not isinstance(ports, list) or not ports or not all(isinstance(port, str) for port in ports):
         raise TableError(f"{path} holds no port list")
 
+    # each device
     seen = set()
     for device in table["devices"]:
         if not isinstance(device, dict):
@@ -69,6 +75,7 @@ def load(path="design/csa/sizes.yaml"):
         if device_kind == "fet" and int(device.get("nf", 1)) != device.get("nf", 1):
             raise TableError(f"{path}: device {name} has a fractional nf")
 
+    # fingers and segments
     named = {net for device in table["devices"] for net in device["nets"].values()}
     expanded, inner = [], set()
     for device in table["devices"]:
@@ -81,6 +88,8 @@ def load(path="design/csa/sizes.yaml"):
         raise TableError(f"{path}: a resistor segment or a MOS finger takes the name of another device")
     if clash := inner & named:
         raise TableError(f"{path}: segment nets {', '.join(sorted(clash))} are nets of other devices")
+
+    # ports
     used = {net for device in expanded for net in device["nets"].values()}
     if missing := [port for port in ports if port not in used]:
         raise TableError(f"{path}: ports {', '.join(missing)} reach no device")
@@ -148,7 +157,24 @@ def subcircuit(table):
     return "\n".join(lines) + "\n"
 
 
-if __name__ == "__main__":
-    import sys
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m inigm.devices",
+                                     description="check the device table and write it as a SPICE subcircuit")
+    parser.add_argument("table", nargs="?", type=project.given, help=f"default {TABLE}")
+    parser.add_argument("--check", action="store_true", help="check the table only")
+    args = parser.parse_args(argv)
+    try:
+        project.enter()
+        table = load(args.table or TABLE)
+    except ValueError as error:
+        print(f"devices: {error}", file=sys.stderr)
+        return 1
+    if args.check:
+        print(f"{args.table or TABLE}: {len(table['devices'])} devices, fingers and segments counted singly")
+    else:
+        sys.stdout.write(subcircuit(table))
+    return 0
 
-    sys.stdout.write(subcircuit(load(sys.argv[1] if len(sys.argv) > 1 else "design/csa/sizes.yaml")))
+
+if __name__ == "__main__":
+    sys.exit(main())

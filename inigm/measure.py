@@ -138,7 +138,7 @@ def pulse_figures(time, vout, t_pulse, t_end):
     t10 = _first_rise(time, deviation, SETTLE_FRACTION * step, t_pulse)
     t90 = _first_rise(time, deviation, 0.9 * step, t_pulse)
 
-    # tail, on the absolute deviation so that an undershoot counts
+    # tail on the absolute deviation
     threshold = SETTLE_FRACTION * step
     outside = np.nonzero(after & (np.abs(deviation) > threshold))[0]
     last = outside[-1]
@@ -184,6 +184,7 @@ def integrated_noise(freq, density, f_low, f_high):
         raise MeasureError(
             f"sweep {freq[0]:.4g} to {freq[-1]:.4g} Hz does not cover {f_low:.4g} to {f_high:.4g} Hz")
 
+    # trapezoids of the power in the band
     power = density**2
     log_freq = np.log(freq)
     inner = (freq > f_low) & (freq < f_high)

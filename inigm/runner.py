@@ -10,14 +10,14 @@ from pathlib import Path
 
 import numpy as np
 
-from inigm import corners, loopbreak, measure, trim
+from inigm import corners, loopbreak, measure, project, specification, trim
 from inigm.kit import KitError, kit_file
 
 TEMPLATES = Path("cace/templates")
 NETLISTS = Path("build/benches")
 SYMBOL = Path("design/csa/csa.sym")
 RUNS = Path("build/runs")
-BENCHES = ("pulse", "noise", "supply", "loop", "powerup")
+BENCHES = specification.BENCHES
 FIGURES = {
     "pulse": ("step_mv", "rise_ns", "tail_ns"),
     "noise": ("enc_e", "snr", "vnoise_uv"),
@@ -25,7 +25,7 @@ FIGURES = {
     "loop": ("pm_deg", "crossover_mhz", "loop_gain_db"),
     "powerup": ("bias_error_pct",),
 }
-# the templates load their models through this line, which a caller may point elsewhere
+# model line of the templates
 MODELS_LINE = ".include CACE{root}/build/models/CACE{corner}.spice"
 SPICEINIT = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck")
 
@@ -105,6 +105,8 @@ def netlist(name, symbol=SYMBOL, templates=TEMPLATES, out=NETLISTS):
         raise BenchError(f"cannot read the DUT symbol: {error}") from error
     if "type=subcircuit" not in text and "type=primitive" not in text:
         raise BenchError(f"{symbol} is neither a subcircuit nor a primitive")
+
+    # xschem and its folder in HOME
     if shutil.which("xschem") is None:
         raise BenchError("xschem is not installed")
     if not os.environ.get("HOME"):
@@ -126,6 +128,8 @@ def netlist(name, symbol=SYMBOL, templates=TEMPLATES, out=NETLISTS):
                    "--tcl", f"set undo_type memory; append XSCHEM_LIBRARY_PATH :{folder}",
                    "-o", str(out), "-N", target.name, str(template)]
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+    # exit status and missing symbols
     log = done.stdout + done.stderr
     if done.returncode != 0:
         raise BenchError(f"xschem failed on {template} (exit {done.returncode}): {log.strip()[-500:]}")
@@ -143,6 +147,7 @@ def spiceinit(folder):
     return {"SPICE_USERINIT_DIR": str(Path(folder).resolve())}
 
 
+# lines of an ngspice log that void its run
 _ERROR = re.compile(
     r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|no such vector|"
     r"unable to open|can't open|cannot open|could not find|undefined parameter|unknown subckt|"
@@ -170,6 +175,8 @@ def run_ngspice(deck, folder, outputs, environment=None):
                                   timeout=NGSPICE_MINUTES * 60)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice ran past {NGSPICE_MINUTES} minutes on {deck}") from None
+
+    # errors, exit status and outputs
     text = log.read_text(errors="replace")
     errors = log_errors(text)
     if errors:
@@ -258,6 +265,8 @@ def evaluate(name, folder, conditions):
     """Figures of a finished run from the files that its deck wrote."""
     files = _outputs(name, folder)
     check_operating_point(files["op"], spice_number(conditions["vdd"]))
+
+    # figures of each bench
     if name == "pulse":
         data = measure.read_wrdata(files["out"], ["time", "v(out)"])
         return measure.pulse_figures(data["time"], data["v(out)"], T_PULSE, pulse_window(conditions))
@@ -329,7 +338,7 @@ def prepare(name, folder, dut, models, conditions, codes, netlists=NETLISTS):
     except OSError as error:
         raise BenchError(f"cannot read the bench netlist {template} (built by xschem): {error}") from error
 
-    # DUT, cut open at its input gates for the loop probe
+    # DUT, opened for the loop probe
     dut = Path(dut).resolve()
     try:
         dut_text = dut.read_text()
@@ -338,7 +347,7 @@ def prepare(name, folder, dut, models, conditions, codes, netlists=NETLISTS):
     if name == "loop":
         opened, moved = loopbreak.break_loop(dut_text)
         dut = folder / "csa_open.spice"
-        dut.write_text(f"* {moved} gates of csa moved from in to in_gate\n{opened}")
+        dut.write_text(f"* csa opened for the loop probe, {moved} gates on in_gate\n{opened}")
 
     # models
     models = Path(models).resolve()
@@ -348,6 +357,7 @@ def prepare(name, folder, dut, models, conditions, codes, netlists=NETLISTS):
         raise BenchError(f"{template} does not load its models by '{MODELS_LINE}' exactly once")
     text = text.replace(MODELS_LINE, f".include {models}")
 
+    # placeholders
     values = dict(conditions) | {"bias_code": bias_code, "rtap_code": rtap_code, "DUT_path": dut,
                                  "simpath": folder, "filename": name, "N": 0,
                                  "window": f"{pulse_window(conditions):g}"}
@@ -358,14 +368,30 @@ def prepare(name, folder, dut, models, conditions, codes, netlists=NETLISTS):
 
 def run_bench(name, folder, dut, models, conditions, codes, netlists=NETLISTS, environment=None):
     """Run bench NAME in folder and return its figures, the trim codes among them."""
-    deck = prepare(name, folder, dut, models, conditions, codes, netlists)
-    run_ngspice(deck, folder, _outputs(name, folder).values(), environment)
-    figures = evaluate(name, folder, conditions)
+    try:
+        deck = prepare(name, folder, dut, models, conditions, codes, netlists)
+        run_ngspice(deck, folder, _outputs(name, folder).values(), environment)
+        figures = evaluate(name, folder, conditions)
+    except ValueError as error:
+        raise BenchError(f"bench {name} in {Path(folder).resolve()}: {error}") from error
     missing = [figure for figure in FIGURES[name] if figure not in figures]
     if missing:
-        raise BenchError(f"bench {name} gave no {missing[0]}")
+        raise BenchError(f"bench {name} in {Path(folder).resolve()} gave no {missing[0]}")
     bias_code, rtap_code = codes
     return figures | {"bias_code": bias_code, "rtap_code": rtap_code}
+
+
+def run_folder(name, corner, conditions, runs=RUNS):
+    """The run folder of a bench, corner and set of conditions, emptied for a new run.
+
+    Each combination keeps only its last run, so build/runs holds one folder for each.
+    """
+    key = "_".join(f"{key}{value}" for key, value in sorted(conditions.items()))
+    folder = Path(runs, corner, f"{name}_{key}" if key else name)
+    if folder.is_dir():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
 
 
 def corner_setup(name, corner, conditions, folder=None, limits=corners.LIMITS, models=corners.MODELS):
@@ -375,8 +401,8 @@ def corner_setup(name, corner, conditions, folder=None, limits=corners.LIMITS, m
         raise BenchError(f"{limits} has no corner {corner}")
     entry = table[corner]
     if folder is None:
-        RUNS.mkdir(parents=True, exist_ok=True)
-        folder = tempfile.mkdtemp(prefix=f"{name}-{corner}-", dir=RUNS)
+        folder = run_folder(name, corner, conditions)
+    Path(folder).mkdir(parents=True, exist_ok=True)
     values = {"vdd": f"{entry.vdd:g}", "temperature": f"{entry.temp:g}"} | dict(conditions)
     return Path(folder), Path(models, f"{corner}.spice"), values
 
@@ -402,30 +428,33 @@ def _setting(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m inigm.runner", description="the batch runner of the benches")
+    parser = argparse.ArgumentParser(prog="python3 -m inigm.runner", description="the batch runner of the benches",
+                                     epilog="Paths given are taken from the folder the command starts in, "
+                                            "defaults from the checkout's root.")
     commands = parser.add_subparsers(dest="command", required=True)
     make = commands.add_parser("netlist", help="netlist the testbench schematics with xschem")
     make.add_argument("names", nargs="*", default=list(BENCHES))
-    make.add_argument("--symbol", default=str(SYMBOL))
-    make.add_argument("--out", default=str(NETLISTS))
+    make.add_argument("--symbol", type=project.given, default=None, help=f"default {SYMBOL}")
+    make.add_argument("--out", type=project.given, default=None, help=f"default {NETLISTS}")
     run = commands.add_parser("run", help="run one bench at one corner")
     run.add_argument("name", choices=BENCHES)
     run.add_argument("--corner", default="tt")
-    run.add_argument("--dut", required=True)
+    run.add_argument("--dut", type=project.given, required=True)
     codes = run.add_mutually_exclusive_group(required=True)
-    codes.add_argument("--trim", help="trim table, read by the corner's process and res")
+    codes.add_argument("--trim", type=project.given, help="trim table, read by the corner's process and res")
     codes.add_argument("--codes", nargs=2, type=int, metavar=("BIAS", "RTAP"))
     run.add_argument("--set", type=_setting, action="append", default=[], metavar="NAME=VALUE",
                      help="a condition such as cd=50f")
-    run.add_argument("--folder")
-    run.add_argument("--models", default=str(corners.MODELS), help="folder of the corner model files")
-    run.add_argument("--netlists", default=str(NETLISTS), help="folder of the bench netlists")
+    run.add_argument("--folder", type=project.given, help=f"default a folder of its own under {RUNS}")
+    run.add_argument("--models", type=project.given, help=f"folder of the corner model files, default {corners.MODELS}")
+    run.add_argument("--netlists", type=project.given, help=f"folder of the bench netlists, default {NETLISTS}")
     args = parser.parse_args(argv)
 
     try:
+        project.enter()
         if args.command == "netlist":
             for name in args.names:
-                print(netlist(name, args.symbol, out=args.out))
+                print(netlist(name, args.symbol or SYMBOL, out=args.out or NETLISTS))
             return 0
         if args.trim:
             entry = corners.read_corners().get(args.corner)
@@ -435,7 +464,7 @@ def main(argv=None):
         else:
             bias_code, rtap_code = args.codes
         figures = run_corner(args.name, args.corner, args.dut, dict(args.set), (bias_code, rtap_code),
-                             args.folder, models=args.models, netlists=args.netlists)
+                             args.folder, models=args.models or corners.MODELS, netlists=args.netlists or NETLISTS)
     except ValueError as error:
         print(f"runner: {error}", file=sys.stderr)
         return 1

@@ -11,10 +11,10 @@ from pathlib import Path
 
 import jinja2
 
-from inigm import devices
+from inigm import devices, project
 from inigm.kit import KitError, kit_file
 
-TABLE = Path("design/csa/sizes.yaml")
+TABLE = devices.TABLE
 DESIGN = Path("design/csa")
 NETLIST = Path("build/csa/csa.spice")
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,7 +22,7 @@ TEMPLATES = Path(__file__).resolve().parent / "templates"
 GENERATOR = "python3 -m inigm.schematic render"
 XSCHEM_VERSION = "xschem version=3.4.7 file_version=1.2"
 
-# kit symbol of each model of the table
+# kit symbol of each model
 SYMBOLS = {
     "nfet_01v8": "nfet_01v8",
     "nfet_01v8_lvt": "nfet_01v8_lvt",
@@ -43,7 +43,7 @@ PINS = {
     "pnp": {"c": "collector", "b": "base", "e": "emitter"},
 }
 
-# pin places of the block symbol, which the testbenches under cace/templates are drawn against
+# pin places of the block symbol
 PORTS = {
     "in": (-120, -100, "inout"),
     "out": (120, -100, "out"),
@@ -240,6 +240,7 @@ def netlist(schematic=DESIGN / "csa.sch", out=NETLIST, table=None):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.unlink(missing_ok=True)
 
+    # netlist, then its checks
     with tempfile.TemporaryDirectory(prefix="inigm-xschem-") as folder:
         try:
             done = subprocess.run(xschem_command(schematic, out), cwd=folder, capture_output=True, text=True,
@@ -398,28 +399,36 @@ class _Parser(argparse.ArgumentParser):
 
 def main(argv=None):
     parser = _Parser(prog="python3 -m inigm.schematic",
-                                     description="draw the xschem schematic and symbol of the CSA from its device table")
+                     description="draw the xschem schematic and symbol of the CSA from its device table",
+                     epilog="Paths given are taken from the folder the command starts in, defaults from the "
+                            "checkout's root.")
     commands = parser.add_subparsers(dest="command", required=True)
     draw = commands.add_parser("render", help="write csa.sch and csa.sym from the device table")
-    draw.add_argument("--table", default=str(TABLE))
-    draw.add_argument("--out", default=str(DESIGN), help="folder of csa.sch and csa.sym")
-    make = commands.add_parser("netlist", help="netlist csa.sch with xschem and hold it to the table")
-    make.add_argument("--table", default=str(TABLE))
-    make.add_argument("--schematic", default=str(DESIGN / "csa.sch"))
-    make.add_argument("--out", default=str(NETLIST))
+    draw.add_argument("--table", type=project.given, help=f"default {TABLE}")
+    draw.add_argument("--out", type=project.given, help=f"folder of csa.sch and csa.sym, default {DESIGN}")
+    make = commands.add_parser("netlist", help="draw the schematic beside the netlist, netlist it with xschem and "
+                                               "hold it to the table")
+    make.add_argument("--table", type=project.given, help=f"default {TABLE}")
+    make.add_argument("--schematic", type=project.given,
+                      help="netlist this schematic instead of one drawn from the table")
+    make.add_argument("--out", type=project.given, help=f"default {NETLIST}")
     args = parser.parse_args(argv)
 
     try:
+        project.enter()
+        table_path = args.table or TABLE
         if args.command == "render":
-            for path in render(args.table, args.out):
+            for path in render(table_path, args.out or DESIGN):
                 print(path)
             return 0
         try:
-            table = devices.load(args.table)
+            table = devices.load(table_path)
         except devices.TableError as error:
             raise SchematicError(str(error)) from error
-        netlist(args.schematic, args.out, table)
-        print(args.out)
+        out = Path(args.out or NETLIST)
+        drawn = args.schematic or render(table_path, out.parent)[0]
+        netlist(drawn, out, table)
+        print(out)
     except (ValueError, OSError) as error:
         print(f"schematic: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

@@ -28,6 +28,7 @@ def read_table(path):
     except OSError as error:
         raise TrimError(f"cannot read {path}: {error}") from error
 
+    # header
     rows = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
     if not rows:
         raise TrimError(f"{path} is empty")
@@ -36,6 +37,7 @@ def read_table(path):
     if header != COLUMNS:
         raise TrimError(f"{path}:{number}: header {line!r} is not {','.join(COLUMNS)}")
 
+    # entries
     table = {}
     for number, line in rows[1:]:
         where = f"{path}:{number}"

@@ -27,7 +27,7 @@ set quiet {in}
 proc build {root floorplan quiet} {
     set table [yaml::yaml2dict -file [file join $root design csa sizes.yaml]]
     set cell [dict get $table cell]
-    lay::begin $cell [file join $root build $cell]
+    lay::begin $cell [file join $root build $cell magic]
 
     rows::plan $table $floorplan $quiet
     rows::route

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from inigm import corners, devices, runner
+from inigm import corners, devices, runner, specification
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -16,14 +16,8 @@ LIMITS = ROOT / "signoff/csa.limits.toml"
 SYMBOL = ROOT / "design/csa/csa.sym"
 TABLE = ROOT / "design/csa/sizes.yaml"
 PORTS = "in out vdd GND high_gain fast bias0 bias1 bias2 bias3 rtap0 rtap1"
-SPECIFIED = {"cd": "50f", "qin": "160a", "cload": "30f", "high_gain": "1", "fast": "1"}
-BENCH_CONDITIONS = {
-    "pulse": SPECIFIED,
-    "noise": SPECIFIED | {"qin": "130a"},
-    "supply": {"cload": "30f", "high_gain": "1", "fast": "1"},
-    "loop": {"cd": "30f", "cload": "30f", "high_gain": "1", "fast": "1"},
-    "powerup": {"ramp": "1u", "high_gain": "1", "fast": "1"},
-}
+BENCH_CONDITIONS = {name: specification.conditions(name, LIMITS) for name in runner.BENCHES}
+SPECIFIED = BENCH_CONDITIONS["pulse"]
 
 
 def figure_lines(text):
@@ -232,6 +226,7 @@ def test_bench_ngspice_error_fails(project, signoff_run, tmp_path):
     done = bench_command("supply", project, signoff_run | {"SIGNOFF_NETLIST": str(broken)})
     assert done.returncode != 0
     assert "ngspice" in done.stderr
+    assert f"bench supply in {signoff_run['SIGNOFF_DIR']}: " in done.stderr
     assert done.stdout == ""
 
 
@@ -292,6 +287,24 @@ def test_operating_point_missing_or_garbled_fails(tmp_path):
     garbled.write_text("v(in) v(out)\n0.8 0.25\n")
     with pytest.raises(ValueError):
         runner.check_operating_point(garbled, 1.8)
+
+
+def test_run_folder_keeps_one_run_of_each_case(tmp_path):
+    first = runner.run_folder("loop", "tt", {"cd": "30f", "fast": "1"}, tmp_path)
+    (first / "loop_0_voltage.txt").write_text("old run\n")
+    assert first == tmp_path / "tt/loop_cd30f_fast1"
+    assert runner.run_folder("loop", "tt", {"fast": "1", "cd": "30f"}, tmp_path) == first
+    assert not list(first.iterdir())
+    runner.run_folder("loop", "tt", {"cd": "50f", "fast": "1"}, tmp_path)
+    runner.run_folder("loop", "ss", {"cd": "30f", "fast": "1"}, tmp_path)
+    assert sorted(str(path.relative_to(tmp_path)) for path in tmp_path.glob("*/*")) == [
+        "ss/loop_cd30f_fast1", "tt/loop_cd30f_fast1", "tt/loop_cd50f_fast1"]
+
+
+def test_a_failed_run_names_its_folder(tmp_path, netlists, models, standin):
+    with pytest.raises(runner.BenchError, match=f"bench supply in {tmp_path}: .*nokit"):
+        runner.run_bench("supply", tmp_path, standin, models / "nokit.spice", BENCH_CONDITIONS["supply"] | {
+            "vdd": "1.8", "temperature": "27"}, (8, 0), netlists)
 
 
 @pytest.mark.parametrize("high_gain, fast, window", [("1", "1", 1e-6), ("1", "0", 2e-6), ("0", "1", 2e-6),

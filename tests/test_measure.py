@@ -372,7 +372,7 @@ LOOP_MODELS = {
     "two_pole": (1000, [100e3], 200e6),
     "three_pole_54": (1000, [100e3, 278e6], 278e6),
     "three_pole_56": (1000, [100e3, 298e6], 298e6),
-    "finding_10": (1000, [200e3, 60e6, 60e6], 60e6),
+    "three_pole_unstable": (1000, [200e3, 60e6, 60e6], 60e6),
 }
 LOOP_RESISTANCE = 1e3
 
@@ -455,15 +455,15 @@ def test_known_margins(loop_runs, within_limit):
     assert margins["two_pole"] == pytest.approx(65.6, abs=0.2)
     assert margins["three_pole_54"] == pytest.approx(54.0, abs=0.2)
     assert margins["three_pole_56"] == pytest.approx(56.0, abs=0.2)
-    assert margins["finding_10"] == pytest.approx(-50.4, abs=0.2)
+    assert margins["three_pole_unstable"] == pytest.approx(-50.4, abs=0.2)
     assert within_limit("phase_margin", margins["two_pole"])
     assert within_limit("phase_margin", margins["three_pole_56"])
     assert not within_limit("phase_margin", margins["three_pole_54"])
-    assert not within_limit("phase_margin", margins["finding_10"])
+    assert not within_limit("phase_margin", margins["three_pole_unstable"])
 
 
-def test_finding_10_crossover_and_wrapped_phase(loop_runs):
-    voltage_run, current_run = loop_runs["finding_10"]
+def test_three_pole_unstable_crossover_and_wrapped_phase(loop_runs):
+    voltage_run, current_run = loop_runs["three_pole_unstable"]
     freq = voltage_run["frequency"]
     loop = tian_loop_gain(voltage_run["v(in_gate)"], current_run["i(vtian)"])
     figures = loop_figures(freq, loop)

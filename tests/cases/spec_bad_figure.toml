@@ -1,0 +1,4 @@
+[[spec]]
+name = "rise_time"
+figure = "rise_ns"
+max = 5

@@ -1,0 +1,3 @@
+[[spec]]
+name = "rise_time
+figure = "pulse.rise_ns"

@@ -1,0 +1,4 @@
+[[spec]]
+name = "rise_time"
+figure = "pulse.rise_ns"
+unit = "ns"

@@ -1,0 +1,9 @@
+[[spec]]
+name = "rise_time"
+figure = "pulse.rise_ns"
+max = 5
+
+[[spec]]
+name = "rise_time"
+figure = "pulse.rise_ns"
+max = 6

@@ -3,10 +3,10 @@
 inigm sizes and trims the charge front end of a pixel readout on SKY130. Its proof block is `csa`,
 the charge-sensitive amplifier of a short-circuit-mode PIN-diode pixel for electron counting: 160 aC
 collected in 1.8 ns on a 50 fF detector gives a step of about 30 mV at `out`, with an equivalent
-noise charge near 66 electrons at tt (extracted netlist, signoff run of 2026-12-21 23:42). The block holds its own PTAT bias with a 4-bit trim, a folded
-cascode with a filtered replica reference, a source follower and a current attenuator that
-discharges the feedback capacitor. [doc/csa.rst](doc/csa.rst) describes the circuit, its ports and
-where it departs from the plan.
+noise charge near 66 electrons at tt (extracted netlist, signoff run of 2026-12-21 23:42). The
+block holds its own PTAT bias with a 4-bit trim, a folded cascode with a filtered replica
+reference, a source follower and a current attenuator that discharges the feedback capacitor.
+[doc/csa.rst](doc/csa.rst) describes the circuit, its ports and where it departs from the plan.
 
 The circuit exists once, as the device table `design/csa/sizes.yaml`. The xschem schematic
 `design/csa/csa.sch` and the Magic layout script `layout/csa.tcl` are both drawn from it. The five
@@ -19,12 +19,27 @@ are in `trim/csa.csv`.
 
 | Command | What it does |
 |---|---|
-| `make run` | builds the netlist and layout, then runs every bench once at tt and prints its figures |
+| `make run` | builds the schematic netlist and the bench netlists, runs every bench that the specification's rows need at tt, and prints each figure beside its limit |
 | `make test` | builds everything from source, runs pytest and `signoff run signoff/csa.toml`, then prints `signoff/pending` |
 
-Both expect the Python packages of `pyproject.toml` (`pip install -e .` in a virtual environment)
-and the tools below. `.ci/run` sets all of this up in a fresh virtual environment with an empty HOME
-and calls `make test`. Each stage of `make` prints its time.
+Both commands do their own set-up. They create the virtual environment `.venv` with the packages
+of `pyproject.toml` (again whenever that file changes) and the folder `$HOME/.xschem` that xschem
+needs, so a fresh clone needs nothing typed before them. The tools below must be on PATH, and
+`$PDK_ROOT` must hold sky130A. `.ci/run` installs the Debian packages it lacks and calls
+`make test`. Each stage of `make` prints its time.
+
+`make run` judges the schematic netlist `build/csa/csa.spice`, which has none of the wiring of the
+layout. The figures that are signed off are those of the extracted netlist, and the schematic
+alone is less stable: it lacks the 27 fF of wiring on the high-impedance node `hz`, so its phase
+margin at C_D = 30 fF is lower than the extracted netlist's (see doc/csa.rst, Schematic and
+extracted netlist). A row that the schematic misses is printed as UNMET, and `make run` fails
+only when a bench cannot run. `inigm run --dut build/extracted/csa.spice` judges the netlist that
+`signoff extract signoff/csa.toml` writes, and `--corner ss` or `--corner ff` another corner.
+
+`inigm` and `python3 -m inigm.*` work from any folder of the checkout. Paths given on their command
+line are taken from the folder they start in, and their defaults from the checkout's root. Each
+bench run has its own folder under `build/runs/CORNER/`, one for each bench and set of conditions,
+emptied before the next run of the same case; a failing bench names its folder.
 
 ## Tools
 
@@ -47,4 +62,5 @@ it holds a row.
 The specification is `signoff/csa.limits.toml`, a locked copy that the project never edits;
 `signoff/csa.toml` includes it and adds the cell, its views, the benches and the planted faults.
 The rows hold at tt (1.8 V, 27 C), ss (1.62 V, 100 C, high passives) and ff (1.98 V, 0 C, low
-passives), on the netlist extracted from the layout, and over 30 mismatch samples at tt.
+passives), on the netlist extracted from the layout, and over 30 mismatch samples at tt. The
+conditions of every bench run (`inigm run`, the tests) are read from the rows' `at` tables there.

@@ -8,12 +8,14 @@ From the repository root:
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/csa.tcl
 
-The script empties build/csa/ of `.mag` and `.ext` files and writes there:
+`make layout` runs it and is the usual way. The script works in build/csa/magic/, which it empties of `.mag` and `.ext` files first, and writes there:
 
 | File | Content |
 |---|---|
 | csa.mag, csa.gds | the top cell; the GDS holds the generated cells and the kit's pnp cell |
 | sky130_fd_pr__*.mag | one file for each generated device cell |
+
+`make layout` checks the device table (`python3 -m inigm.devices --check`) before Magic starts, and moves csa.gds to build/csa/csa.gds only once Magic has written it whole. A table that fails its check or cannot be drawn therefore leaves the last good build/csa/csa.gds in place, which signoff reads.
 
 The log lists the block size, the content and track count of each row, how each device was drawn, and the routed length and extent of `in`. A run takes about 8 s. An error (a size or segment count that cannot be drawn, a device that no floorplan row takes, a routing conflict) is printed and ends Magic with status 1. Kit cells are never saved.
 
