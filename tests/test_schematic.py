@@ -111,8 +111,8 @@ def test_a_garbled_netlist_fails(csa_netlist, old, new, message):
 
 def test_committed_files_are_fresh():
     sch, sym = schematic.render_text(TABLE)
-    assert (DESIGN / "csa.sch").read_text() == sch, "design/csa/csa.sch is stale: run python3 -m inigm.schematic render"
-    assert (DESIGN / "csa.sym").read_text() == sym, "design/csa/csa.sym is stale: run python3 -m inigm.schematic render"
+    assert (DESIGN / "csa.sch").read_text() == sch, "design/csa/csa.sch is stale: run make schematic"
+    assert (DESIGN / "csa.sym").read_text() == sym, "design/csa/csa.sym is stale: run make schematic"
 
 
 def test_render_is_repeatable(tmp_path):
@@ -209,3 +209,13 @@ def test_a_bad_command_line_fails_in_one_line(capsys):
         schematic.main(["draw"])
     assert stop.value.code != 0
     assert capsys.readouterr().err.count("\n") == 1
+
+
+def test_netlist_of_an_edited_table_is_drawn_afresh(tmp_path):
+    table = tmp_path / "sizes.yaml"
+    table.write_text(TABLE.read_text().replace("w: 13.0", "w: 12.0"))
+    out = tmp_path / "build/csa.spice"
+    assert schematic.main(["netlist", "--table", str(table), "--out", str(out)]) == 0
+    assert (tmp_path / "build/csa.sch").is_file()
+    fingers = [line for line in out.read_text().splitlines() if line.startswith("XMN1_")]
+    assert len(fingers) == 4 and all(" W=3 nf=1 " in line for line in fingers)
