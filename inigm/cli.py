@@ -40,6 +40,8 @@ def report(rows, results, corner):
             key = specification.run_key(row.bench, conditions)
             shown = row.varying(conditions)
             outcome = results[key]
+            if not isinstance(outcome, Exception) and row.quantity not in outcome:
+                outcome = runner.BenchError(f"bench {row.bench} printed no {row.quantity}")
             if isinstance(outcome, Exception):
                 failed.add(key)
                 lines.append(f"{title:<30} {shown:<24} {'':>14}  {row.limit():<18} error: {outcome}")

@@ -1,9 +1,10 @@
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
+
+from inigm import specification
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -38,9 +39,7 @@ def ngspice(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def limits():
-    with LIMITS.open("rb") as handle:
-        rows = tomllib.load(handle)["spec"]
-    return {row["name"]: row for row in rows}
+    return {row.name: row for row in specification.read_rows(LIMITS)}
 
 
 @pytest.fixture
@@ -48,11 +47,6 @@ def within_limit(limits):
     """Whether a figure meets the min and max of a row of the specification."""
 
     def check(row_name, value):
-        row = limits[row_name]
-        if "min" in row and value < row["min"]:
-            return False
-        if "max" in row and value > row["max"]:
-            return False
-        return True
+        return limits[row_name].meets(value)
 
     return check

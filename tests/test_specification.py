@@ -131,6 +131,15 @@ def test_report_counts_a_failed_bench_and_names_its_folder(cases):
     assert lines[-1].endswith("; 2 bench runs failed")
 
 
+def test_report_fails_a_row_whose_figure_the_bench_did_not_print(cases):
+    rows = specification.read_rows(cases / "spec_small.toml")
+    values = {"pulse": lambda c: {"rise_ns": 4.0}, "loop": lambda c: {"pm_deg": 60.0},
+              "noise": lambda c: {"snr": 12.0}}
+    lines, failed = cli.report(rows, _results(rows, "tt", values), "tt")
+    assert failed == 1
+    assert [line.split()[0] for line in lines if "printed no step_mv" in line] == ["output_step"]
+
+
 # the checkout's root
 
 def test_root_is_found_from_a_subfolder(tmp_path):
