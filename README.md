@@ -3,7 +3,7 @@
 inigm sizes and trims the charge front end of a pixel readout on SKY130. Its proof block is `csa`,
 the charge-sensitive amplifier of a short-circuit-mode PIN-diode pixel for electron counting: 160 aC
 collected in 1.8 ns on a 50 fF detector gives a step of about 30 mV at `out`, with an equivalent
-noise charge near 66 electrons at tt (extracted netlist, signoff run of 2026-12-21 23:42). The
+noise charge near 66 electrons at tt (extracted netlist, signoff run of 2026-12-22 03:03). The
 block holds its own PTAT bias with a 4-bit trim, a folded cascode with a filtered replica
 reference, a source follower and a current attenuator that discharges the feedback capacitor.
 [doc/csa.rst](doc/csa.rst) describes the circuit, its ports and where it departs from the plan.

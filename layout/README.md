@@ -47,7 +47,7 @@ With the current table the rows are, from the bottom:
 | 14 | vss | the nine pnp units |
 | 15 | vss | the start-up string MS1_0 to MS1_7 |
 
-The block is 128.15 um by 178.78 um (signoff run of 2026-12-21 23:42). The rows 3 and 4 hold every device on the high-impedance node `hz` (MNC2, MPC2, the gate of MNSF, CC1 and MPCC), so that its trunk crosses one row only and its tracks stay short; in an earlier floorplan `hz` ran along the whole of row 0 and up to row 3 and carried about 70 fF of wiring, against about 27 fF in the signoff run of 2026-12-21 23:42 (Magic's extraction through signoff's pex), of which about 6 fF are to vss.
+The block is 128.15 um by 178.78 um (signoff run of 2026-12-22 03:03). The rows 3 and 4 hold every device on the high-impedance node `hz` (MNC2, MPC2, the gate of MNSF, CC1 and MPCC), so that its trunk crosses one row only and its tracks stay short; in an earlier floorplan `hz` ran along the whole of row 0 and up to row 3 and carried about 70 fF of wiring, against about 27 fF in the signoff run of 2026-12-22 03:03 (Magic's extraction through signoff's pex), of which about 6 fF are to vss.
 
 ## Devices
 
@@ -109,7 +109,7 @@ A MIM column's top plates and bottom plates leave upwards on m4 to a via stack w
 
 A quiet S/D strip is drawn first, swapping drain and source where the table puts `in` on the source, and the gate of that device leaves right of its last strip, so that the gate's pin stands away from `in`. A device with its gate on `in`, and the devices of its group with the same model and size (MN1 with MN2), have all their gate contacts below the channel: at l = 0.15 um each finger is its own cell (`nf 1 botc 1`), and the bar that joins the pads runs under them, so no S/D pin crosses the gate's wiring. No other trunk comes within 8 um of the trunk of `in` or of its jumpers in the rows it spans, and only vdd tracks, on their way to the left rail, cross the corridor.
 
-Capacitance from `in` to other nets, summed over the C elements between pieces of `in` and pieces of the other net in the extracted netlist (rc). "Before" is the extraction of an earlier layout, before `in` had its corridor; "now" is the tt pulse bench's netlist of the signoff run of 2026-12-21 23:42. Both include what each device cell draws by itself.
+Capacitance from `in` to other nets, summed over the C elements between pieces of `in` and pieces of the other net in the extracted netlist (rc). "Before" is the extraction of an earlier layout, before `in` had its corridor; "now" is the tt pulse bench's netlist of the signoff run of 2026-12-22 03:03. Both include what each device cell draws by itself.
 
 | Net | Before (fF) | Now (fF) | Part drawn by the device cell alone (fF) |
 |---|---|---|---|
