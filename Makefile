@@ -15,9 +15,9 @@ define timed
 	@start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.NOTPARALLEL: run test
+.NOTPARALLEL: run test crossings
 
-.PHONY: run test setup build schematic netlist benches models layout pytest signoff pending clean
+.PHONY: run test setup build schematic netlist benches models layout pytest signoff crossings pending clean
 
 run: setup netlist benches models
 	$(call timed,run,$(PYTHON) -m inigm.cli run --corner tt -j $(JOBS))
@@ -68,6 +68,11 @@ pytest:
 
 signoff: build
 	$(call timed,signoff,signoff run signoff/csa.toml -j $(JOBS))
+
+# every bench case at the 36 corner points of the specified ranges, on the extracted netlist; outside CI
+crossings: setup build
+	$(call timed,extract,signoff extract signoff/csa.toml)
+	$(call timed,crossings,$(PYTHON) -m inigm.crossings -j $(JOBS))
 
 pending:
 	@echo "signoff/pending, the items not met or not built yet:"

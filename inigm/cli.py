@@ -1,10 +1,9 @@
 import argparse
 import concurrent.futures
-import os
 import sys
 from pathlib import Path
 
-from inigm import corners, project, runner, schematic, specification, trim
+from inigm import corners, crossings, project, runner, schematic, specification, trim
 
 DUT = Path("build/csa/csa.spice")
 TRIM = Path("trim/csa.csv")
@@ -36,28 +35,20 @@ def report(rows, results, corner):
             continue
 
         # one line for each combination of the at table
-        for conditions in row.combinations():
-            key = specification.run_key(row.bench, conditions)
-            shown = row.varying(conditions)
-            outcome = results[key]
-            if not isinstance(outcome, Exception) and row.quantity not in outcome:
-                outcome = runner.BenchError(f"bench {row.bench} printed no {row.quantity}")
-            if isinstance(outcome, Exception):
-                failed.add(key)
-                lines.append(f"{title:<30} {shown:<24} {'':>14}  {row.limit():<18} error: {outcome}")
+        for verdict in specification.judge(row, results):
+            shown = row.varying(verdict.conditions)
+            if verdict.error is not None:
+                failed.add(specification.run_key(row.bench, verdict.conditions))
+                lines.append(f"{title:<30} {shown:<24} {'':>14}  {row.limit():<18} {verdict.result}")
                 continue
-            value = outcome[row.quantity]
-            figure = f"{_value(value)} {row.unit}".strip()
-            if row.meets(value):
-                result = "met"
+            figure = f"{_value(verdict.value)} {row.unit}".strip()
+            if verdict.met:
                 met += 0 if row.stretch else 1
             elif row.stretch:
-                result = "unmet (stretch)"
                 stretch_unmet.append(f"{row.name} {shown}".strip())
             else:
-                result = "UNMET"
                 unmet.append(f"{row.name} {shown}".strip())
-            lines.append(f"{title:<30} {shown:<24} {figure:>14}  {row.limit():<18} {result}")
+            lines.append(f"{title:<30} {shown:<24} {figure:>14}  {row.limit():<18} {verdict.result}")
 
     # summary
     summary = f"{corner}: {met} of {met + len(unmet)} binding cases met"
@@ -109,11 +100,13 @@ def main(argv=None):
                         add_help=False)
     commands.add_parser("models", help="write the corner model files (python3 -m inigm.corners)", add_help=False)
     commands.add_parser("bench", help="the batch runner of the benches (python3 -m inigm.runner)", add_help=False)
+    commands.add_parser("crossings", help="every bench case at the corner points of the specified ranges "
+                                          "(python3 -m inigm.crossings)", add_help=False)
     every = commands.add_parser("run", help="run the benches of every row of the specification at a corner")
     every.add_argument("--corner", default="tt")
     every.add_argument("--dut", type=project.given, help=f"DUT netlist, default {DUT} (the schematic)")
     every.add_argument("--trim", type=project.given, help=f"default {TRIM}")
-    every.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="bench runs at a time")
+    every.add_argument("-j", "--jobs", type=int, default=project.cores(), help="bench runs at a time, default the cores given")
     args, rest = parser.parse_known_args(argv)
 
     # commands of other modules
@@ -123,6 +116,8 @@ def main(argv=None):
         return corners.main(rest)
     if args.command == "bench":
         return runner.main(rest)
+    if args.command == "crossings":
+        return crossings.main(rest)
     if rest:
         parser.error(f"unknown arguments {' '.join(rest)}")
     try:

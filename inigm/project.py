@@ -25,3 +25,11 @@ def enter(start=None):
     folder = root(start)
     os.chdir(folder)
     return folder
+
+
+def cores():
+    """The cores that this process may run on, as taskset gives them."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1

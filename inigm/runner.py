@@ -315,12 +315,23 @@ def pulse_window(conditions):
 
 
 def check_conditions(conditions):
-    """Check the numbers among the conditions; high_gain and fast must be 0 or 1."""
+    """The conditions with their numbers checked and the switches high_gain and fast written 0 or 1.
+
+    signoff hands a switch of the at table over as 1.0, so a switch is taken by its value.
+    """
+    checked = dict(conditions)
     for key, value in conditions.items():
         if key in ("cd", "qin", "cload", "vdd", "temperature", "ramp"):
             spice_number(value)
-        if key in ("high_gain", "fast") and str(value).strip() not in ("0", "1"):
-            raise BenchError(f"{key} = {value!r} is neither 0 nor 1")
+        if key in ("high_gain", "fast"):
+            try:
+                level = spice_number(value)
+            except BenchError:
+                level = None
+            if level not in (0.0, 1.0):
+                raise BenchError(f"{key} = {value!r} is neither 0 nor 1")
+            checked[key] = str(int(level))
+    return checked
 
 
 def prepare(name, folder, dut, models, conditions, codes, netlists=NETLISTS):
@@ -331,7 +342,7 @@ def prepare(name, folder, dut, models, conditions, codes, netlists=NETLISTS):
     folder.mkdir(parents=True, exist_ok=True)
     bias_code, rtap_code = codes
     trim.code_bits(bias_code, rtap_code)
-    check_conditions(conditions)
+    conditions = check_conditions(conditions)
     template = Path(netlists, f"{name}.spice")
     try:
         text = template.read_text()
@@ -369,6 +380,7 @@ def prepare(name, folder, dut, models, conditions, codes, netlists=NETLISTS):
 def run_bench(name, folder, dut, models, conditions, codes, netlists=NETLISTS, environment=None):
     """Run bench NAME in folder and return its figures, the trim codes among them."""
     try:
+        conditions = check_conditions(conditions)
         deck = prepare(name, folder, dut, models, conditions, codes, netlists)
         run_ngspice(deck, folder, _outputs(name, folder).values(), environment)
         figures = evaluate(name, folder, conditions)

@@ -58,6 +58,14 @@ class Row:
             return False
         return self.maximum is None or value <= self.maximum
 
+    def margin(self, value):
+        """How far a figure lies inside its nearer limit, in the row's unit; negative where it misses."""
+        self.meets(value)
+        distances = [value - self.minimum] if self.minimum is not None else []
+        if self.maximum is not None:
+            distances.append(self.maximum - value)
+        return min(distances)
+
     def limit(self):
         unit = f" {self.unit}" if self.unit else ""
         if self.minimum is not None and self.maximum is not None:
@@ -145,6 +153,61 @@ def runs(rows, corner):
             for conditions in row.combinations():
                 found.setdefault(run_key(row.bench, conditions), (row.bench, conditions))
     return list(found.values())
+
+
+MET, UNMET, STRETCH_UNMET = "met", "UNMET", "unmet (stretch)"
+RESULTS = (MET, UNMET, STRETCH_UNMET)
+
+
+@dataclass(frozen=True)
+class Verdict:
+    """One combination of a row's at table, judged from its bench run."""
+    row: Row
+    conditions: dict
+    value: float | None = None
+    error: str | None = None
+
+    @property
+    def met(self):
+        return self.error is None and self.row.meets(self.value)
+
+    @property
+    def result(self):
+        if self.error is not None:
+            return f"error: {self.error}"
+        if self.met:
+            return MET
+        return STRETCH_UNMET if self.row.stretch else UNMET
+
+
+def judge(row, results):
+    """A verdict for each combination of a row's at table.
+
+    results maps run_key(bench, conditions) to the bench's figures or to the exception of its run;
+    a run that printed no figure for the row is an error of the row.
+    """
+    verdicts = []
+    for conditions in row.combinations():
+        outcome = results.get(run_key(row.bench, conditions))
+        if outcome is None:
+            verdicts.append(Verdict(row, conditions, error=f"bench {row.bench} was not run"))
+        elif isinstance(outcome, Exception):
+            verdicts.append(Verdict(row, conditions, error=str(outcome)))
+        elif row.quantity not in outcome:
+            verdicts.append(Verdict(row, conditions, error=f"bench {row.bench} printed no {row.quantity}"))
+        else:
+            verdicts.append(Verdict(row, conditions, value=outcome[row.quantity]))
+    return verdicts
+
+
+def worst(verdicts):
+    """The verdict that a row stands or falls by: a failed run, else the least margin, the first of equals."""
+    if not verdicts:
+        raise SpecificationError("no verdicts to choose the worst of")
+    failed = [verdict for verdict in verdicts if verdict.error is not None]
+    if failed:
+        return failed[0]
+    return min(verdicts, key=lambda verdict: verdict.row.margin(verdict.value))
 
 
 def run_key(bench, conditions):

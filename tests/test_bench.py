@@ -122,6 +122,25 @@ def test_conditions_checked():
         runner.check_conditions({"cd": "fifty"})
 
 
+@pytest.mark.parametrize("value, level", [("1.0", "1"), ("0.0", "0"), ("1", "1"), (0, "0"), ("1e0", "1"),
+                                          (" 1.00 ", "1")])
+def test_switches_taken_by_value(value, level):
+    checked = runner.check_conditions({"high_gain": value, "fast": value, "cd": "50f"})
+    assert checked == {"high_gain": level, "fast": level, "cd": "50f"}
+
+
+@pytest.mark.parametrize("value", ["0.5", "2", "-1", "1.001", "-0.001", "0.999", "1m", "on", "", "1.0 V"])
+def test_switches_of_other_values_fail(value):
+    for key in ("high_gain", "fast"):
+        with pytest.raises(runner.BenchError, match=f"{key} = .* is neither 0 nor 1"):
+            runner.check_conditions({key: value})
+
+
+def test_window_of_a_switch_written_as_signoff_writes_it():
+    conditions = runner.check_conditions({"high_gain": "0.0", "fast": "1.0"})
+    assert math.isclose(runner.pulse_window(conditions), 2 * runner.T_PULSE_END)
+
+
 # step of the noise bench
 
 def test_peak_step():
@@ -245,6 +264,15 @@ def test_bench_missing_condition_fails(project, signoff_run):
     done = bench_command("pulse", project, environment)
     assert done.returncode != 0
     assert "qin" in done.stderr
+
+
+@pytest.mark.slow
+def test_bench_takes_switches_as_signoff_writes_them(project, signoff_run):
+    done = bench_command("supply", project, signoff_run | {"SIGNOFF_HIGH_GAIN": "1.0", "SIGNOFF_FAST": "0.0"})
+    assert done.returncode == 0, done.stderr
+    deck = Path(signoff_run["SIGNOFF_DIR"], "bench_supply.spice").read_text()
+    assert "{vdd*1}" in deck and "{vdd*0}" in deck
+    assert "{vdd*1.0}" not in deck and "{vdd*0.0}" not in deck
 
 
 def test_bench_unknown_name_fails(project, signoff_run):

@@ -21,6 +21,7 @@ are in `trim/csa.csv`.
 |---|---|
 | `make run` | builds the schematic netlist and the bench netlists, runs every bench that the specification's rows need at tt, and prints each figure beside its limit |
 | `make test` | builds everything from source, runs pytest and `signoff run signoff/csa.toml`, then prints `signoff/pending` |
+| `make crossings` | runs every bench case at the 36 corner points of the specified ranges on the extracted netlist and writes `doc/crossings.rst`; outside CI, about 14 minutes on eight cores |
 
 Both commands do their own set-up. They create the virtual environment `.venv` with the packages
 of `pyproject.toml` (again whenever that file changes) and the folder `$HOME/.xschem` that xschem
@@ -64,3 +65,7 @@ The specification is `signoff/csa.limits.toml`, a locked copy that the project n
 The rows hold at tt (1.8 V, 27 C), ss (1.62 V, 100 C, high passives) and ff (1.98 V, 0 C, low
 passives), on the netlist extracted from the layout, and over 30 mismatch samples at tt. The
 conditions of every bench run (`inigm run`, the tests) are read from the rows' `at` tables there.
+The specification holds the block over the whole supply, temperature, process and passive ranges
+too. `make crossings` runs those ranges' corner points; where a CI corner reaches a point that
+misses a row, `signoff/csa.toml` holds that row there as a row of its own, and every other miss is
+listed in `signoff/pending` (doc/csa.rst, Crossings).
