@@ -149,7 +149,8 @@ def spiceinit(folder):
 
 # lines of an ngspice log that void its run
 _ERROR = re.compile(
-    r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|no such vector|"
+    r"^\s*(error\b|fatal\b)|\berror:|simulation\(s\) aborted|timestep too small|no such command|no such vector|"
+    r"no such device|no such parameter|is not available or has zero length|"
     r"unable to open|can't open|cannot open|could not find|undefined parameter|unknown subckt|"
     r"too (few|many) (parameters|nodes)|is not a valid|unknown model|"
     r"there aren't any circuits|transient op started", re.IGNORECASE | re.MULTILINE)

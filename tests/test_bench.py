@@ -182,6 +182,31 @@ def test_read_data(tmp_path):
 
 # netlists
 
+@pytest.mark.parametrize("line", [
+    "Error on line 12 : r1 a b",
+    "  fatal error in the matrix",
+    "stdin: error: vector vout is not defined",
+    "Warning: no such device: m.xdut.mn9",
+    "Error: no such parameter: vdsat",
+    "vout is not available or has zero length",
+    "Transient op started",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1e-21: trouble with node",
+])
+def test_log_lines_that_void_a_run(line):
+    assert runner.log_errors(f"Circuit: bench\n{line}\nbinary raw file\n") == [line.strip()]
+
+
+@pytest.mark.parametrize("line", [
+    "Note: No compatibility mode selected!",
+    "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+    "Using SPARSE 1.3 as Direct Linear Solver",
+    "Reference value :  1.00000e-06",
+    "errors = 0 in the previous run",
+])
+def test_log_lines_that_keep_a_run(line):
+    assert runner.log_errors(line) == []
+
+
 def test_netlists(netlists):
     for name in runner.BENCHES:
         text = (netlists / f"{name}.spice").read_text()
