@@ -89,7 +89,9 @@ let level = CACE\{vdd\}*CACE\{rtap_code[0]\}
 alter @Vrtap0[pwl] = [ 0 0 CACE\{ramp\} $&level ]
 let level = CACE\{vdd\}*CACE\{rtap_code[1]\}
 alter @Vrtap1[pwl] = [ 0 0 CACE\{ramp\} $&level ]
-tran $&t_step $&t_stop uic
+* steps of at most 20 ns: with longer steps, ngspice stepped into states with nodes far outside
+* the rails during the ramp (the kit's res_xhigh_po turns negative there) and stayed in them
+tran $&t_step $&t_stop 0 20n uic
 let isupply = -i(Vdd)
 let n = length(isupply)
 let t_end = time[n - 1]
