@@ -17,7 +17,7 @@ endef
 
 .NOTPARALLEL: run test crossings
 
-.PHONY: run test setup build schematic netlist benches models layout pytest signoff crossings pending clean
+.PHONY: run test setup build schematic netlist benches models layout pytest signoff crossings margins pending clean
 
 run: setup netlist benches models
 	$(call timed,run,$(PYTHON) -m inigm.cli run --corner tt -j $(JOBS))
@@ -73,6 +73,10 @@ signoff: build
 crossings: setup build
 	$(call timed,extract,signoff extract signoff/csa.toml)
 	$(call timed,crossings,$(PYTHON) -m inigm.crossings -j $(JOBS))
+
+# the saturation margins of doc/margins.rst, at the two points where headroom is least; outside CI
+margins: setup netlist
+	$(call timed,margins,$(PYTHON) -m inigm.margins ff_low_1v62_100c ss_high_1v62_0c --codes 3 7 9 15 --out doc/margins.rst)
 
 pending:
 	@echo "signoff/pending, the items not met or not built yet:"

@@ -31,7 +31,8 @@ No Finding and failing case                  Severity Fix                       
                                                       level; a missing key exits non-zero              (missing key); the search over crossings is pending
                                                                                                        (``project:trim``)
 8  PTAT headroom cold; start-up never        serious  150 mV on the core at ss, 0 C, 1.62 V; the       row ``start_up`` at tt, ss, ff; the cold crossing is
-   tested                                             powerup bench and row ``start_up``               pending (``project:crossings``)
+   tested                                             powerup bench and row ``start_up``               crossings in ``make crossings`` and the row
+                                                                                                       ``start_up_ss_high_1v62_0c``
 9  CI time on two cores                      serious  One ngspice session per bench, noise bench only  times printed by ``make test`` and recorded with the
                                                       to the peak, 1 us pulse window                   issue
 10 Wrapped phase passed an unstable loop     serious  Phase unwrapped from 0.1 Hz, first point within  ``tests/test_measure.py`` (models of 54 and -50
@@ -70,14 +71,16 @@ code 8. The figures below are the reviewer's.
 == ========================================= ======== ================================================ ==========================================================
 No Finding and failing case                  Severity Outcome                                          Covered by
 == ========================================= ======== ================================================ ==========================================================
-1  Start-up at ss, 0 C, 1.62 V with a 1 us   serious  open: ``in`` charges only through MP9, at about   ``project:crossings``
-   ramp: 13.8 % off 20 us later (80.5                 2.7 nA, because the follower runs out of
-   against 93.3 uA)                                   headroom when MP5 carries the charging current
-2  The attenuator ratio K spreads about 9x   serious  open: a K set by geometry alone needs the         ``project:crossings``
-   between ff hot and ss cold; 8 of 30                input device built from copies of the output
-   mismatch samples at ss, 0 C exceed the             device, and the node then settles in
-   500 ns tail (up to 667 ns)                         C nVT / I_out, some 50 to 250 ns at 0.4 nA;
-                                                      the short input device is kept for speed
+1  Start-up at ss, 0 C, 1.62 V with a 1 us   serious  fixed: MPVS four times wider keeps ``vs`` high    row ``start_up_ss_high_1v62_0c``; ``make crossings``
+   ramp: 13.8 % off 20 us later (80.5                 while the supply ramps, so MP9 and the
+   against 93.3 uA)                                   follower's cascode keep their headroom
+                                                      (doc/csa.rst, Mending at the crossings)
+2  The attenuator ratio K spreads about 9x   serious  fixed by the trim: ``rtap1`` halves K (MP5K      rows ``tail_ss_high_1v62_0c`` and
+   between ff hot and ss cold; 8 of 30                and MPSWK), and ss with high passives takes      ``tail_mc_ss_high_1v62_0c``
+   mismatch samples at ss, 0 C exceed the             rtap code 2. A K set by geometry alone, a
+   500 ns tail (up to 667 ns)                         series stack of the output's unit, was built;
+                                                      its internal nodes settle in microseconds on
+                                                      the extracted netlist (doc/attenuator_study.rst)
 3  Few trim codes meet both the supply       serious  open: the trim search must take it up; at the    ``project:trim``
    current and the rise time at ff, 100 C             CI corners codes 7, 8 and 9 hold
    (only code 2 at ff)
@@ -91,7 +94,50 @@ No Finding and failing case                  Severity Outcome                   
 6  The output branch is biased at 0.21 to    minor    open: a mirror with equal lengths spread more     row ``enc`` at every corner
    0.85 nA, above the plan's 0.5 nA at ff             (0.32 to 1.5 nA) through the narrow-width
                                                       effect of the 0.42 um device, so it was not kept
-7  Little headroom on the slow-mode sink     minor    open: the sink was redrawn since (4 um long,      ``project:crossings``
-   (37 to 46 mV) and on MP9 at ss, 0 C                drawing from ``r1``); its headroom at ss, 0 C
-   (63 to 90 mV)                                      has not been measured again
+7  Little headroom on the slow-mode sink     minor    MP9 fixed: 165 mV at ss, high passives, 0 C,      ``doc/margins.rst``; ``project:sizing``
+   (37 to 46 mV) and on MP9 at ss, 0 C                1.62 V with the wider MPVS (doc/margins.rst);
+   (63 to 90 mV)                                      the sink is open, in triode in slow mode
+                                                      (review of the mended circuit, finding 3)
+== ========================================= ======== ================================================ ==========================================================
+
+Review of the mended circuit
+----------------------------
+
+After the changes of doc/csa.rst, section Mending at the crossings, one fresh reviewer who saw only
+the specification, the plan, the circuit sections and departures of doc/csa.rst and the device
+table hunted for faults with small ngspice runs of the schematic netlist, with 27 fF added on
+``hz`` and no other wiring, at nominal models and the trim table's codes. The figures below are the
+reviewer's; the reviewer ran no mismatch samples and not the extracted netlist.
+
+== ========================================= ======== ================================================ ==========================================================
+No Finding and failing case                  Severity Outcome                                          Covered by
+== ========================================= ======== ================================================ ==========================================================
+1  Rise time over 5 ns at 1.62 V with the    serious  open: the third CC1 unit lowers the crossover;   rows kept at the tt and ff points, the pending keys
+   table's codes (ss low 0 C 5.45 ns, ss              a higher bias code helps but costs supply        ``crossing:POINT:rise_time``; ``project:trim``
+   typ 0 C 5.35 ns, ff typ 0 C 5.44 ns)               current at 100 C (finding 2)
+2  Supply current over 150 uA at 100 C, and  serious  open: the PTAT bias is about 30 % higher at      rows kept at tt typ and ff low 100 C, the pending keys
+   for ss low, tt low, tt typ and ff typ no           100 C than at 0 C, and one code must serve both  ``crossing:POINT:supply_current``; ``project:trim``
+   bias code holds both rows                          ends; a flatter temperature slope of the bias
+                                                      or more gain-bandwidth a microampere is needed
+3  Slow-mode sink MNSKS in triode (V_DS      serious  open: the sink acts as about 11 kOhm, so the     ``project:sizing`` (the slow-mode sink);
+   85 mV against V_dsat 180 mV at tt), so             follower current differs between the modes;      ``doc/csa.rst`` corrected
+   slow mode rises slower (ss low 0 C                 doc/csa.rst said it was a current source
+   5.98 ns)
+4  The wider MPVS puts MPSRC in triode at    moderate open: listed for the sizing search with its      ``doc/margins.rst``; ``project:sizing``
+   ff, 100 C (margin -53 to -65 mV), and the          margin; doc/csa.rst corrected
+   tail there is about three times as long
+   (361 against 103 ns at ff high, 1.98 V)
+5  MNM1, MNM2 with no drain headroom at ff,  moderate open: listed for the sizing search               ``doc/margins.rst``; ``project:sizing``
+   0 C (-8 mV at ff high, 1.62 V)
+6  MPC1 and MPBNC short of headroom hot at   moderate open: listed for the sizing search;              ``doc/margins.rst``; ``project:sizing``
+   1.62 V (MPC1 -41 mV at ff low, 100 C)              doc/csa.rst corrected, the lvt mirror helps
+                                                      only part of the way
+7  Output step near its 40 mV limit with     moderate open: margin only                            row ``output_step`` at every point of ``make crossings``
+   low passives at 100 C, 1.98 V (38.3 mV
+   at ss low)
+8  Low gain crosses over higher than high    minor    doc/csa.rst corrected                            row ``phase_margin_modes``
+   gain (111.9 against 89.7 MHz at ss high,
+   100 C, 1.98 V)
+9  ``vsk`` floats while rtap1 = 1 (reasoned, minor    open: the charge of that node reaches ``va``     ``project:attenuator``
+   not run)                                           when MP5K turns on; not simulated
 == ========================================= ======== ================================================ ==========================================================

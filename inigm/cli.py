@@ -3,7 +3,7 @@ import concurrent.futures
 import sys
 from pathlib import Path
 
-from inigm import corners, crossings, project, runner, schematic, specification, trim
+from inigm import corners, crossings, margins, project, runner, schematic, specification, trim
 
 DUT = Path("build/csa/csa.spice")
 TRIM = Path("trim/csa.csv")
@@ -102,6 +102,8 @@ def main(argv=None):
     commands.add_parser("bench", help="the batch runner of the benches (python3 -m inigm.runner)", add_help=False)
     commands.add_parser("crossings", help="every bench case at the corner points of the specified ranges "
                                           "(python3 -m inigm.crossings)", add_help=False)
+    commands.add_parser("margins", help="saturation margins of the MOS devices from an operating point "
+                                        "(python3 -m inigm.margins)", add_help=False)
     every = commands.add_parser("run", help="run the benches of every row of the specification at a corner")
     every.add_argument("--corner", default="tt")
     every.add_argument("--dut", type=project.given, help=f"DUT netlist, default {DUT} (the schematic)")
@@ -118,6 +120,8 @@ def main(argv=None):
         return runner.main(rest)
     if args.command == "crossings":
         return crossings.main(rest)
+    if args.command == "margins":
+        return margins.main(rest, prog="inigm margins")
     if rest:
         parser.error(f"unknown arguments {' '.join(rest)}")
     try:

@@ -13,7 +13,7 @@ set floorplan {
     {n {lmax 13 cmax 4} follower:R1* follower:MNSW* follower:MNPS* follower:MNSKS* logic}
     {p {} feedback:CF follower:MPPS follower logic}
     {n {lmax 13 cmax 4} attenuator:MN10 pair:MN2 pair:MN1 |3 fold:MNC* follower:MNSF* compensation:CC1* fold:MNM* fold:RM* feedback attenuator:MN10R attenuator:MCD_nb10}
-    {p {} attenuator:MP9 |3 attenuator:MP5 attenuator:MPVS fold:MPC* compensation:MPCC fold attenuator:MP10R}
+    {p {} attenuator:MP9 |3 attenuator:MP5 attenuator:MP5K attenuator:MPSWK attenuator:MPVS fold:MPC* compensation:MPCC fold attenuator:MP10R}
     {n {} feedback:CF2 compensation attenuator:MNVS trim:MNT* trim:MNU* trim:MNS*}
     {p {} trim reference bias}
     {p {} ptat}

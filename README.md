@@ -3,7 +3,7 @@
 inigm sizes and trims the charge front end of a pixel readout on SKY130. Its proof block is `csa`,
 the charge-sensitive amplifier of a short-circuit-mode PIN-diode pixel for electron counting: 160 aC
 collected in 1.8 ns on a 50 fF detector gives a step of about 30 mV at `out`, with an equivalent
-noise charge near 66 electrons at tt (extracted netlist, signoff run of 2026-12-22 03:03). The
+noise charge near 65 electrons at tt (extracted netlist, signoff run of 2026-12-22 16:32). The
 block holds its own PTAT bias with a 4-bit trim, a folded cascode with a filtered replica
 reference, a source follower and a current attenuator that discharges the feedback capacitor.
 [doc/csa.rst](doc/csa.rst) describes the circuit, its ports and where it departs from the plan.
@@ -21,7 +21,8 @@ are in `trim/csa.csv`.
 |---|---|
 | `make run` | builds the schematic netlist and the bench netlists, runs every bench that the specification's rows need at tt, and prints each figure beside its limit |
 | `make test` | builds everything from source, runs pytest and `signoff run signoff/csa.toml`, then prints `signoff/pending` |
-| `make crossings` | runs every bench case at the 36 corner points of the specified ranges on the extracted netlist and writes `doc/crossings.rst`; outside CI, about 14 minutes on eight cores |
+| `make crossings` | runs every bench case at the 36 corner points of the specified ranges on the extracted netlist and writes `doc/crossings.rst`; outside CI, about 20 minutes on six cores (run of 2026-12-22 16:11 UTC) |
+| `make margins` | runs the operating points of `doc/margins.rst`, the saturation margin of every MOS device at the two points where headroom is least; outside CI, under a minute |
 
 Both commands do their own set-up. They create the virtual environment `.venv` with the packages
 of `pyproject.toml` (again whenever that file changes) and the folder `$HOME/.xschem` that xschem
@@ -31,11 +32,18 @@ needs, so a fresh clone needs nothing typed before them. The tools below must be
 
 `make run` judges the schematic netlist `build/csa/csa.spice`, which has none of the wiring of the
 layout. The figures that are signed off are those of the extracted netlist, and the schematic
-alone is less stable: it lacks the 27 fF of wiring on the high-impedance node `hz`, so its phase
+alone is less stable: it lacks the 28 fF of wiring on the high-impedance node `hz`, so its phase
 margin at C_D = 30 fF is lower than the extracted netlist's (see doc/csa.rst, Schematic and
 extracted netlist). A row that the schematic misses is printed as UNMET, and `make run` fails
 only when a bench cannot run. `inigm run --dut build/extracted/csa.spice` judges the netlist that
 `signoff extract signoff/csa.toml` writes, and `--corner ss` or `--corner ff` another corner.
+
+`python3 -m inigm.margins POINT` (also `inigm margins`) runs a plain operating point of the
+schematic netlist at a corner point named as in the crossings, such as `ff_low_1v62_100c`, and
+writes an RST table of the saturation margin |V_DS| - |V_dsat| of every MOS device of the table,
+at the trim table's bias code or at each code of `--codes`. Switches, inverters, MOS capacitors,
+diodes and the lower devices of a stack are listed but not judged. Each run has its own folder
+`build/margins/POINT_codeN/`, and the command fails when a run does not give every device's figures.
 
 `inigm` and `python3 -m inigm.*` work from any folder of the checkout. Paths given on their command
 line are taken from the folder they start in, and their defaults from the checkout's root. Each
