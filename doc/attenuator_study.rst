@@ -3,7 +3,8 @@ Attenuator ratio: trimmed against tracking
 
 The attenuator of the discharge path mirrors the follower's excess current from MP5 (diode on
 ``va``) into ``in`` through MP9 at a ratio K, so the feedback resistance is K R1 and the tail
-after a pulse scales with K. In the design of commit 54b8afc, MP5 and MP5K are
+after a pulse scales with K. In the design studied here, an early state of the mended block (the
+wider MPVS, the lvt mirror and a nulling resistor of res_xhigh_po in series with CC1), MP5 and MP5K are
 pfet_01v8_lvt W 12 L 0.5 in 3 fingers each and MP9 is pfet_01v8_lvt W 0.42 L 2. The two lengths
 put the devices at different points of the kit's short-channel model, so K moves with process and
 temperature, and ``rtap1`` halves K at ss with high passives (MPSWK turns MP5K off) to hold the
@@ -66,8 +67,8 @@ Runs
 
 All figures come from the schematic netlist that ``make netlist`` writes, which lacks the wiring
 of the layout, and from the model files that ``inigm.crossings.write_models`` writes for each
-process and passive level. ``build/study/base_csa.spice`` is the netlist of commit 54b8afc and
-``build/study/final_csa.spice`` that of the tracking table. The trim codes are those of
+process and passive level. ``build/study/base_csa.spice`` was the netlist of that state and
+``build/study/final_csa.spice`` that of the tracking table; neither is committed. The trim codes are those of
 ``trim/csa.csv``, except that the tracking design runs ss with high passives at rtap code 0 (a copy
 of the table with that one entry changed); both codes are given for that key below.
 
