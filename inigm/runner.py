@@ -210,14 +210,17 @@ def check_operating_point(path, vdd):
     error, never a result.
     """
     data = measure.read_wrdata(path, ["v(in)", "v(out)", "idd_op"], min_rows=1)
-    for node in ("v(in)", "v(out)"):
-        value = float(data[node][0])
-        if not -0.1 <= value <= vdd + 0.1:
-            raise BenchError(f"operating point has {node} = {value:.4g} V, outside the rails 0 and {vdd:g} V")
-    idd = float(data["idd_op"][0])
-    if not 0 < idd < 0.01:
-        raise BenchError(f"operating point draws {idd:.4g} A from vdd")
+    check_rails("operating point", float(data["v(in)"][0]), float(data["v(out)"][0]), float(data["idd_op"][0]), vdd)
     return data
+
+
+def check_rails(state, v_in, v_out, idd, vdd):
+    """Reject a state of the block with in or out outside the rails or a supply current it cannot draw."""
+    for node, value in (("v(in)", v_in), ("v(out)", v_out)):
+        if not -0.1 <= value <= vdd + 0.1:
+            raise BenchError(f"{state} has {node} = {value:.4g} V, outside the rails 0 and {vdd:g} V")
+    if not 0 < idd < 0.01:
+        raise BenchError(f"{state} draws {idd:.4g} A from vdd")
 
 
 def read_data(path, count):
@@ -295,10 +298,12 @@ def evaluate(name, folder, conditions):
         gain = measure.tian_loop_gain(voltage["gate_v"], current["probe_i"])
         return measure.loop_figures(voltage["frequency"], gain)
     if name == "powerup":
-        idd_op, t_end, idd_end = read_data(files["data"], 3)
+        idd_op, t_end, idd_end, v_in_end, v_out_end = read_data(files["data"], 5)
         t_wanted = spice_number(conditions["ramp"]) + POWERUP_WAIT
         if not math.isclose(t_end, t_wanted, rel_tol=1e-6):
             raise BenchError(f"the transient ended at {t_end:.6g} s, not at {t_wanted:.6g} s")
+        # a transient can step into the same false states as a Newton operating point
+        check_rails("the end of the power-up", v_in_end, v_out_end, idd_end, spice_number(conditions["vdd"]))
         return {"bias_error_pct": measure.bias_error_pct(idd_op, idd_end)}
     raise BenchError(f"unknown bench {name}")
 

@@ -342,6 +342,30 @@ def test_operating_point_missing_or_garbled_fails(tmp_path):
         runner.check_operating_point(garbled, 1.8)
 
 
+def powerup_folder(folder, end):
+    write_op(folder / "powerup_0_op.txt", 0.87, 0.17, 103.6e-6)
+    (folder / "powerup_0.data").write_text(" ".join(str(value) for value in end) + "\n")
+    return folder
+
+
+def test_power_up_inside_the_rails_gives_its_figure(tmp_path):
+    conditions = {"vdd": "1.62", "ramp": "1u"}
+    figures = runner.evaluate("powerup", powerup_folder(tmp_path, (103.6e-6, 21e-6, 103.4e-6, 0.87, 0.17)), conditions)
+    assert figures["bias_error_pct"] == pytest.approx(100 * 0.2 / 103.6)
+
+
+# the first end state is that of a run of the crossings whose transient stepped into a false state
+@pytest.mark.parametrize("end, message", [
+    ((103.6e-6, 21e-6, -3.006e-3, -0.116, 0.0023), "end of the power-up has v\\(in\\) = -0.116"),
+    ((103.6e-6, 21e-6, -3.006e-3, 0.87, 0.17), "end of the power-up draws"),
+    ((103.6e-6, 21e-6, 103.4e-6, 0.87, 1.73), "v\\(out\\) = 1.73"),
+    ((103.6e-6, 21e-6, 103.4e-6, 0.87), "holds 4 values, not 5"),
+])
+def test_power_up_outside_the_rails_or_garbled_fails(tmp_path, end, message):
+    with pytest.raises(runner.BenchError, match=message):
+        runner.evaluate("powerup", powerup_folder(tmp_path, end), {"vdd": "1.62", "ramp": "1u"})
+
+
 def test_run_folder_keeps_one_run_of_each_case(tmp_path):
     first = runner.run_folder("loop", "tt", {"cd": "30f", "fast": "1"}, tmp_path)
     (first / "loop_0_voltage.txt").write_text("old run\n")

@@ -96,6 +96,8 @@ let isupply = -i(Vdd)
 let n = length(isupply)
 let t_end = time[n - 1]
 let i_end = isupply[n - 1]
-echo $idd_value $&t_end $&i_end > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+let vin_end = v(in)[n - 1]
+let vout_end = v(out)[n - 1]
+echo $idd_value $&t_end $&i_end $&vin_end $&vout_end > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}
