@@ -18,6 +18,7 @@ TRIM = Path("trim/csa.csv")
 RUNS = Path("build/crossings")
 TABLE = Path("doc/crossings.rst")
 COMMAND = "make crossings"
+WHOLE = f"{COMMAND} (python3 -m inigm.crossings)"
 # slow to fast, the order of the trim table
 PROCESSES = ("ss", "tt", "ff")
 LEVELS = ("high", "typ", "low")
@@ -314,7 +315,7 @@ def rst_table(heads, lines):
     return [rule, line(heads), rule, *(line(cells) for cells in lines), rule]
 
 
-def write_table(lines, rows, path, stamp, minutes, runs, jobs, dut, command=f"{COMMAND} (python3 -m inigm.crossings)"):
+def write_table(lines, rows, path, stamp, minutes, runs, jobs, dut, command=WHOLE):
     """The crossings report in RST: every point's worst figure of each row, then every miss."""
     names = list(dict.fromkeys(line["row"] for line in lines))
     by_name = {row.name: row for row in rows}
@@ -432,11 +433,10 @@ def main(argv=None):
         if out:
             Path(out).parent.mkdir(parents=True, exist_ok=True)
             write_figures(lines, Path(out).with_suffix(".csv"), stamp)
-            shown = Path(dut).resolve()
-            shown = shown.relative_to(Path.cwd()) if shown.is_relative_to(Path.cwd()) else shown
-            command = (f"{COMMAND} (python3 -m inigm.crossings)" if whole and not args.dut
+            command = (WHOLE if whole and not args.dut
                        else shlex.join(["python3", "-m", "inigm.crossings", *(sys.argv[1:] if argv is None else argv)]))
-            write_table(lines, rows, out, stamp, minutes, len(chosen) * len(cases(rows)), args.jobs, shown, command)
+            write_table(lines, rows, out, stamp, minutes, len(chosen) * len(cases(rows)), args.jobs,
+                        project.shown(dut), command)
             print(f"wrote {out} and {Path(out).with_suffix('.csv')}")
         if whole:
             rows_file = Path(args.runs or RUNS, "kept.toml")

@@ -20,6 +20,12 @@ def given(path):
     return None if path is None else Path(path).resolve()
 
 
+def shown(path):
+    """A path as reports name it: from the working folder when it lies inside."""
+    path = Path(path).resolve()
+    return path.relative_to(Path.cwd()) if path.is_relative_to(Path.cwd()) else path
+
+
 def enter(start=None):
     """Work from the checkout's root, where every default path of the package is rooted."""
     folder = root(start)
