@@ -105,7 +105,7 @@ Review of the mended circuit
 
 After the changes of doc/csa.rst, section Mending at the crossings, one fresh reviewer who saw only
 the specification, the plan, the circuit sections and departures of doc/csa.rst and the device
-table hunted for faults with small ngspice runs of the schematic netlist, with 27 fF added on
+table hunted for faults on 2026-12-22 with small ngspice runs of the schematic netlist, with 27 fF added on
 ``hz`` and no other wiring, at nominal models and the trim table's codes. The figures below are the
 reviewer's; the reviewer ran no mismatch samples and not the extracted netlist.
 

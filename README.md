@@ -21,7 +21,7 @@ are in `trim/csa.csv`.
 |---|---|
 | `make run` | builds the schematic netlist and the bench netlists, runs every bench that the specification's rows need at tt, and prints each figure beside its limit |
 | `make test` | builds everything from source, runs pytest and `signoff run signoff/csa.toml`, then prints `signoff/pending` |
-| `make crossings` | runs every bench case at the 36 corner points of the specified ranges on the extracted netlist and writes `doc/crossings.rst`; outside CI, about 20 minutes on six cores (run of 2026-12-22 16:11 UTC) |
+| `make crossings` | runs every bench case at the 36 corner points of the specified ranges on the extracted netlist and writes `doc/crossings.rst`; outside CI, about 20 minutes on six cores (run of 2026-12-22 17:19 UTC) |
 | `make margins` | runs the operating points of `doc/margins.rst`, the saturation margin of every MOS device at the two points where headroom is least; outside CI, under a minute |
 
 Both commands do their own set-up. They create the virtual environment `.venv` with the packages
