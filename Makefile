@@ -49,9 +49,16 @@ benches: $(BENCHES:%=build/benches/%.spice)
 build/benches/%.spice: cace/templates/%.sch design/csa/csa.sym inigm/runner.py
 	$(call timed,bench $*,$(PYTHON) -m inigm.runner netlist $* > /dev/null)
 
+# The corner files name the kit's files, so they are written again whenever PDK_ROOT changes.
 models: build/models/tt.spice
-build/models/tt.spice: signoff/csa.limits.toml inigm/corners.py
+build/models/tt.spice: signoff/csa.limits.toml inigm/corners.py build/models/pdk_root
 	$(call timed,models,$(PYTHON) -m inigm.corners > /dev/null)
+
+build/models/pdk_root: FORCE
+	@mkdir -p $(@D)
+	@echo "$(PDK_ROOT)" | cmp -s - $@ || echo "$(PDK_ROOT)" > $@
+
+FORCE:
 
 # Magic works in build/csa/magic, and its GDS replaces build/csa/csa.gds only once it is whole,
 # so a table that fails its check or cannot be drawn leaves the last good layout in place.

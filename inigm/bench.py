@@ -25,6 +25,7 @@ def run(name, environment=None, table=TRIM_TABLE):
             raise runner.BenchError(f"{path} does not exist")
     if not folder.is_dir():
         raise runner.BenchError(f"run folder {folder} does not exist")
+    runner.check_dut(netlist, *runner.cell_ports())
 
     codes = trim.read_trim(table, _required(environment, "SIGNOFF_PROCESS"),
                            _required(environment, "SIGNOFF_RES"))

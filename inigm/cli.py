@@ -61,25 +61,47 @@ def report(rows, results, corner):
     return lines + [summary], len(failed)
 
 
-def run_all(corner, dut, table, jobs, limits=specification.LIMITS):
-    """Every bench run that the specification's rows need at a corner, with the trim table's codes."""
-    entry = corners.read_corners(limits).get(corner)
-    if entry is None:
-        raise runner.BenchError(f"no corner {corner} in {limits}")
+def run_all(corner, dut, table, jobs, limits=specification.LIMITS, runs=runner.RUNS, stream=None):
+    """Every bench run that the specification's rows need at a corner, with the trim table's codes.
+
+    Every input is checked before the first run folder is emptied.
+    """
+    stream = stream or sys.stdout
+    found = corners.read_corners(limits)
+    if corner not in found:
+        raise runner.BenchError(f"no corner {corner} in {limits}; its corners are {', '.join(found)}")
+    entry = found[corner]
     codes = trim.read_trim(table, entry.process, entry.res)
     rows = specification.read_rows(limits)
+    needed = specification.runs(rows, corner)
+    runner.check_inputs([bench for bench, _ in needed], dut, [Path(corners.MODELS, f"{corner}.spice")])
+    for _, conditions in needed:
+        runner.check_conditions(conditions)
+    place = Path(runs, project.netlist_key(dut), corner)
     print(f"{corner}: process {entry.process}, passives {entry.res}, {entry.vdd:g} V, {entry.temp:g} C, "
-          f"bias code {codes[0]}, rtap code {codes[1]}, DUT {dut}")
+          f"bias code {codes[0]}, rtap code {codes[1]}, DUT {project.shown(dut)}", file=stream)
     if Path(dut).resolve() == DUT.resolve():
         print("The schematic netlist lacks the wiring of the layout, so its loop is less stable than that of "
-              "the extracted netlist, which signoff signs off.")
+              "the extracted netlist, which signoff signs off.", file=stream)
+    print(f"{len(needed)} bench runs, {jobs} at a time, each in a folder of its own under {project.shown(place)}",
+          file=stream, flush=True)
 
     # bench runs, several at a time
-    needed = specification.runs(rows, corner)
+    progress = runner.Progress(len(needed), stream)
+
+    def one(bench, conditions):
+        text = " ".join(f"{key}={value}" for key, value in conditions.items())
+        try:
+            figures = runner.run_corner(bench, corner, dut, conditions, codes, limits=limits, runs=runs)
+        except ValueError as error:
+            progress(f"{bench} {text}: error: {error}")
+            raise
+        progress(f"{bench} {text}: {runner.brief(figures)}")
+        return figures
+
     results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {specification.run_key(bench, conditions):
-                   pool.submit(runner.run_corner, bench, corner, dut, conditions, codes, limits=limits)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {specification.run_key(bench, conditions): pool.submit(one, bench, conditions)
                    for bench, conditions in needed}
         for key, future in futures.items():
             try:
@@ -87,8 +109,16 @@ def run_all(corner, dut, table, jobs, limits=specification.LIMITS):
             except ValueError as error:
                 results[key] = error
     lines, failed = report(rows, results, corner)
-    print("\n".join(lines))
+    print("\n".join(lines), file=stream)
     return failed
+
+
+def _corner_names():
+    """The corners of the specification, for the help text; none where it cannot be read."""
+    try:
+        return list(corners.read_corners(project.root(Path(__file__).parent) / specification.LIMITS))
+    except ValueError:
+        return []
 
 
 def main(argv=None):
@@ -96,32 +126,42 @@ def main(argv=None):
                                      epilog="inigm works from any folder of the checkout. Paths given are taken "
                                             "from the folder it starts in, defaults from the checkout's root.")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("schematic", help="draw and netlist the CSA schematic (python3 -m inigm.schematic)",
+    commands.add_parser("schematic", help="draw and netlist the CSA schematic (also python3 -m inigm.schematic)",
                         add_help=False)
-    commands.add_parser("models", help="write the corner model files (python3 -m inigm.corners)", add_help=False)
-    commands.add_parser("bench", help="the batch runner of the benches (python3 -m inigm.runner)", add_help=False)
+    commands.add_parser("models", help="write the corner model files (also python3 -m inigm.corners)", add_help=False)
+    commands.add_parser("bench", help="the batch runner of the benches (also python3 -m inigm.runner)", add_help=False)
     commands.add_parser("crossings", help="every bench case at the corner points of the specified ranges "
-                                          "(python3 -m inigm.crossings)", add_help=False)
+                                          "(also python3 -m inigm.crossings)", add_help=False)
     commands.add_parser("margins", help="saturation margins of the MOS devices from an operating point "
-                                        "(python3 -m inigm.margins)", add_help=False)
-    every = commands.add_parser("run", help="run the benches of every row of the specification at a corner")
-    every.add_argument("--corner", default="tt")
+                                        "(also python3 -m inigm.margins)", add_help=False)
+    names = _corner_names()
+    shown = f"one of {', '.join(names)}" if names else "a corner of the specification"
+    every = commands.add_parser(
+        "run", help="run the benches of every row of the specification at a corner",
+        description="Run every bench case that the specification's rows need at one corner, with the trim "
+                    "table's codes for the corner's process and passives, and print each figure beside its "
+                    f"limit. Rows of mismatch samples and of the layout are left to signoff. The runs lie under "
+                    f"{runner.RUNS}/NETLIST/CORNER/, a folder for each case, named for the DUT netlist. The "
+                    "command fails when a bench cannot run; a figure that misses its limit is printed UNMET.")
+    every.add_argument("--corner", default="tt", help=f"{shown} (default tt)")
     every.add_argument("--dut", type=project.given, help=f"DUT netlist, default {DUT} (the schematic)")
-    every.add_argument("--trim", type=project.given, help=f"default {TRIM}")
-    every.add_argument("-j", "--jobs", type=int, default=project.cores(), help="bench runs at a time, default the cores given")
+    every.add_argument("--trim", type=project.given, help=f"trim table, default {TRIM}")
+    every.add_argument("-j", "--jobs", type=project.count, default=project.cores(),
+                       help=f"bench runs at a time, default {project.cores()}, the cores this process may use")
     args, rest = parser.parse_known_args(argv)
 
     # commands of other modules
+    prog = f"inigm {args.command}"
     if args.command == "schematic":
-        return schematic.main(rest)
+        return schematic.main(rest, prog=prog)
     if args.command == "models":
-        return corners.main(rest)
+        return corners.main(rest, prog=prog)
     if args.command == "bench":
-        return runner.main(rest)
+        return runner.main(rest, prog=prog)
     if args.command == "crossings":
-        return crossings.main(rest)
+        return crossings.main(rest, prog=prog)
     if args.command == "margins":
-        return margins.main(rest, prog="inigm margins")
+        return margins.main(rest, prog=prog)
     if rest:
         parser.error(f"unknown arguments {' '.join(rest)}")
     try:

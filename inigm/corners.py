@@ -100,12 +100,17 @@ def model_lines(process, res="typ", cap="typ", mismatch=False, library=None):
 
 
 def write_models(corners, folder=MODELS, library=None):
-    """Write FOLDER/NAME.spice for every corner; returns the paths."""
+    """Write FOLDER/NAME.spice for every corner; returns the paths.
+
+    The first line names the kit library that the file was written from, so that a run can refuse a
+    file whose kit paths belong to another PDK_ROOT.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    library = Path(library or kit_library()).resolve()
     written = []
     for corner in corners.values():
-        lines = [f"* {corner.name}: process {corner.process}, res {corner.res}, cap {corner.cap}"]
+        lines = [f"* {corner.name}: process {corner.process}, res {corner.res}, cap {corner.cap}, from {library}"]
         lines += model_lines(corner.process, corner.res, corner.cap, library=library)
         path = folder / f"{corner.name}.spice"
         path.write_text("\n".join(lines) + "\n")
@@ -113,8 +118,27 @@ def write_models(corners, folder=MODELS, library=None):
     return written
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m inigm.corners",
+def check_models(path, library=None):
+    """Refuse a corner model file that is missing or was written from another kit library than the one
+    that PDK_ROOT gives now."""
+    path = Path(path)
+    try:
+        with open(path) as stream:
+            first = stream.readline()
+    except OSError as error:
+        raise CornerError(f"cannot read the model file {path}: {error}") from None
+    match = re.search(r", from (\S+)$", first.strip())
+    if not first.startswith("* ") or not match:
+        raise CornerError(f"{path} does not name the kit library it was written from; make models writes it again")
+    wanted = Path(library or kit_library()).resolve()
+    if Path(match[1]) != wanted:
+        raise CornerError(f"{path} was written from {match[1]}, but PDK_ROOT now gives {wanted}; "
+                          "make models writes it again")
+    return path
+
+
+def main(argv=None, prog="python3 -m inigm.corners"):
+    parser = argparse.ArgumentParser(prog=prog,
                                      description="write the corner model files of the batch runner and CACE")
     parser.add_argument("--limits", type=project.given, help=f"default {LIMITS}")
     parser.add_argument("--out", type=project.given, help=f"default {MODELS}")

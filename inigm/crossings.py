@@ -6,7 +6,6 @@ import io
 import itertools
 import shlex
 import sys
-import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -67,9 +66,24 @@ def points(limits=specification.LIMITS):
     table = corners.read_corners(limits).values()
     processes = _order({corner.process for corner in table}, PROCESSES)
     levels = _order({corner.res for corner in table}, LEVELS)
-    vdds = sorted({min(corner.vdd for corner in table), max(corner.vdd for corner in table)})
-    temps = sorted({min(corner.temp for corner in table), max(corner.temp for corner in table)})
-    return [Point(*values) for values in itertools.product(processes, levels, vdds, temps)]
+    vdds, temps = ranges(limits)
+    return [Point(*values) for values in itertools.product(processes, levels, sorted(set(vdds)), sorted(set(temps)))]
+
+
+def ranges(limits=specification.LIMITS):
+    """The specified supply and temperature ranges, the least and greatest of the corners' values."""
+    table = corners.read_corners(limits).values()
+    return ((min(corner.vdd for corner in table), max(corner.vdd for corner in table)),
+            (min(corner.temp for corner in table), max(corner.temp for corner in table)))
+
+
+def check_within(point, limits=specification.LIMITS):
+    """Refuse a point whose supply or temperature lies outside the specified ranges."""
+    (vdd_low, vdd_high), (temp_low, temp_high) = ranges(limits)
+    if not (vdd_low <= point.vdd <= vdd_high and temp_low <= point.temp <= temp_high):
+        raise CrossingError(f"point {point.name} lies outside the specified ranges, {vdd_low:g} to {vdd_high:g} V "
+                            f"and {temp_low:g} to {temp_high:g} C")
+    return point
 
 
 def reached_by(point, limits=specification.LIMITS):
@@ -107,50 +121,46 @@ def write_models(chosen, folder):
     return {(process, level): Path(folder, "models", f"{process}_{level}.spice") for process, level in keys}
 
 
-def _brief(figures):
-    return ", ".join(f"{key} {value:.4g}" for key, value in figures.items() if key not in ("bias_code", "rtap_code"))
-
-
 def run_points(chosen, rows, codes, dut, jobs, runs=RUNS, stream=None):
     """Every case at every point, jobs runs at a time, each in a run folder of its own.
 
     codes maps a point's (process, level) to its (bias_code, rtap_code). Returns {point: results},
     where results maps run_key to a run's figures or to its error, as specification.judge reads them.
+    Every input is checked before the first run folder is emptied.
     """
     stream = stream or sys.stdout
-    dut = Path(dut).resolve()
-    if not dut.is_file():
-        raise CrossingError(f"the DUT netlist {dut} does not exist (make crossings extracts it with signoff)")
-    models = write_models(chosen, runs)
     needed = cases(rows)
+    try:
+        runner.check_inputs([bench for bench, _ in needed], dut)
+    except runner.BenchError as error:
+        raise CrossingError(f"{error} (make crossings extracts the DUT netlist with signoff)") from None
+    for key in {point.key for point in chosen}:
+        trim.code_bits(*codes[key])
+    dut = Path(dut).resolve()
+    models = write_models(chosen, runs)
     total = len(chosen) * len(needed)
-    print(f"{total} runs: {len(needed)} cases at {len(chosen)} points, {jobs} at a time, DUT {dut}",
+    print(f"{total} runs: {len(needed)} cases at {len(chosen)} points, {jobs} at a time, DUT {dut}, "
+          f"each in a folder of its own under {project.shown(Path(runs, project.netlist_key(dut)))}",
           file=stream, flush=True)
 
     # runs, several at a time
-    lock = threading.Lock()
-    done = [0]
-    start = time.monotonic()
+    progress = runner.Progress(total, stream)
 
     def one(point, bench, conditions):
-        folder = runner.run_folder(bench, point.name, conditions, runs)
+        folder = runner.run_folder(bench, point.name, conditions, runs, dut)
         values = point.conditions() | conditions
         # Any failure of one run, not only a bench error, is kept as that run's error, so that
         # the other runs of a long crossing still reach the report.
         try:
             outcome = runner.run_bench(bench, folder, dut, models[point.key], values, codes[point.key],
                                        environment=runner.spiceinit(folder))
-            shown = _brief(outcome)
+            shown = runner.brief(outcome)
         except Exception as error:
             outcome = error if isinstance(error, ValueError) else runner.BenchError(
                 f"bench {bench} in {folder}: {type(error).__name__}: {error}")
             shown = f"error: {outcome}"
-        with lock:
-            done[0] += 1
-            minutes = (time.monotonic() - start) / 60
-            text = " ".join(f"{key}={value}" for key, value in conditions.items())
-            print(f"[{done[0]}/{total} {minutes:.1f} min] {point.name} {bench} {text}: {shown}",
-                  file=stream, flush=True)
+        text = " ".join(f"{key}={value}" for key, value in conditions.items())
+        progress(f"{point.name} {bench} {text}: {shown}")
         return outcome
 
     results = {point: {} for point in chosen}
@@ -379,8 +389,8 @@ def _list(text):
     return [item.strip() for item in text.split(",") if item.strip()]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m inigm.crossings",
+def main(argv=None, prog="python3 -m inigm.crossings"):
+    parser = argparse.ArgumentParser(prog=prog,
                                      description="every bench case at the corner points of the specified ranges",
                                      epilog=f"With no choice of points, rows or codes, it writes {TABLE} and the "
                                             "CSV beside it; otherwise it writes only what --out names.")
@@ -394,7 +404,8 @@ def main(argv=None):
                         help="these trim codes at every point in place of the trim table's")
     parser.add_argument("--out", type=project.given, help="the RST report, the CSV beside it")
     parser.add_argument("--runs", type=project.given, help=f"default {RUNS}")
-    parser.add_argument("-j", "--jobs", type=int, default=project.cores(), help="runs at a time, default the cores given")
+    parser.add_argument("-j", "--jobs", type=project.count, default=project.cores(),
+                        help=f"runs at a time, default {project.cores()}, the cores this process may use")
     args = parser.parse_args(argv)
 
     try:

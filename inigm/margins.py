@@ -11,7 +11,7 @@ from pathlib import Path
 
 import yaml
 
-from inigm import crossings, devices, project, runner, schematic, trim
+from inigm import crossings, devices, project, runner, trim
 from inigm.crossings import Point, rst_table
 
 DUT = Path("build/csa/csa.spice")
@@ -298,17 +298,6 @@ def in_triode(table, figures, levels):
     return [device for device in table if judged(device, levels) and figures[device.name].region == "triode"]
 
 
-def subcircuit_ports(dut, cell):
-    """The ports of the cell's .subckt in the DUT netlist."""
-    try:
-        netlist = schematic.parse_netlist(Path(dut).read_text())
-    except OSError as error:
-        raise MarginError(f"cannot read the DUT netlist {dut} (make netlist writes it): {error}") from None
-    if netlist["cell"] != cell:
-        raise MarginError(f"{dut} holds no .subckt {cell}")
-    return netlist["ports"]
-
-
 def deck(point, codes, modes, models, dut, cell, ports, probes, folder):
     """An operating point of the cell at the point, every digital input driven by its code or mode."""
     bias_code, rtap_code = codes
@@ -375,13 +364,16 @@ def run_all(points, codes, rtap, modes, dut=DUT, table_path=devices.TABLE, runs=
         for code in codes[point]:
             levels_of(code, rtap[point], modes)
     table, ports, cell = table_devices(table_path)
-    if subcircuit_ports(dut, cell) != list(ports):
-        raise MarginError(f"the ports of {cell} in {dut} are not those of {table_path}; make netlist writes "
-                          "the netlist again")
+    try:
+        runner.check_dut(dut, cell, ports)
+    except runner.BenchError as error:
+        raise MarginError(f"{error}; make netlist writes the netlist of {table_path} again") from None
+    if shutil.which("ngspice") is None:
+        raise MarginError("ngspice is not installed or not on PATH")
     models = crossings.write_models(points, runs)
 
     def one(point, code):
-        folder = run_folder(point, code, modes, runs)
+        folder = run_folder(point, code, modes, Path(runs, project.netlist_key(dut)))
         return run_point(point, (code, rtap[point]), modes, models[point.key], dut, table, cell, ports, folder)
 
     results = {}
@@ -494,8 +486,10 @@ def main(argv=None, prog=COMMAND):
     parser.add_argument("--trim", type=project.given, help=f"default {TRIM}")
     parser.add_argument("--runs", type=project.given, help=f"default {RUNS}")
     parser.add_argument("--out", type=project.given, help="the RST report, default printed")
-    parser.add_argument("-j", "--jobs", type=int, default=project.cores(),
-                        help="runs at a time, default the cores given")
+    parser.add_argument("--outside-ranges", action="store_true",
+                        help="run points outside the specified supply and temperature ranges too")
+    parser.add_argument("-j", "--jobs", type=project.count, default=project.cores(),
+                        help=f"runs at a time, default {project.cores()}, the cores this process may use")
     # a usage error exits with 1, as every other failure does
     try:
         args = parser.parse_args(argv)
@@ -505,6 +499,12 @@ def main(argv=None, prog=COMMAND):
     try:
         project.enter()
         points = list(dict.fromkeys(parse_point(name) for name in args.points))
+        if not args.outside_ranges:
+            for point in points:
+                try:
+                    crossings.check_within(point)
+                except crossings.CrossingError as error:
+                    raise MarginError(f"{error}; --outside-ranges runs it all the same") from None
         for code in args.codes or ():
             check_code(code)
         rtap, codes = {}, {}

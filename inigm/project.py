@@ -1,3 +1,5 @@
+import argparse
+import hashlib
 import os
 from pathlib import Path
 
@@ -39,3 +41,29 @@ def cores():
         return len(os.sched_getaffinity(0))
     except AttributeError:
         return os.cpu_count() or 1
+
+
+def count(text):
+    """A count of one or more, such as the runs at a time of -j."""
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} is below 1")
+    return value
+
+
+def netlist_key(path):
+    """A folder name for the runs of one netlist: its path from the root of the checkout it runs in, or
+    its name and a hash of its whole path where it lies outside, so runs of two netlists never share a
+    folder."""
+    path = Path(path).resolve()
+    try:
+        relative = path.relative_to(root())
+    except (ProjectError, ValueError):
+        relative = None
+    if relative is not None and relative.parts:
+        return "_".join(relative.with_suffix("").parts)
+    digest = hashlib.sha1(str(path).encode()).hexdigest()[:8]
+    return f"{path.stem}_{digest}"

@@ -6,11 +6,13 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
 
-from inigm import corners, loopbreak, measure, project, specification, trim
+from inigm import corners, devices, loopbreak, measure, project, schematic, specification, trim
 from inigm.kit import KitError, kit_file
 
 TEMPLATES = Path("cace/templates")
@@ -132,9 +134,9 @@ def netlist(name, symbol=SYMBOL, templates=TEMPLATES, out=NETLISTS):
     # exit status and missing symbols
     log = done.stdout + done.stderr
     if done.returncode != 0:
-        raise BenchError(f"xschem failed on {template} (exit {done.returncode}): {log.strip()[-500:]}")
+        raise BenchError(f"xschem failed on {template} (exit {done.returncode}): {schematic.xschem_error(log)}")
     if not target.is_file():
-        raise BenchError(f"xschem wrote no {target}: {log.strip()[-500:]}")
+        raise BenchError(f"xschem wrote no {target}: {schematic.xschem_error(log)}")
     missing = re.findall(r"Symbol not found: \S+|\S+ IS MISSING", log + target.read_text())
     if missing:
         raise BenchError(f"xschem netlist of {template}: {missing[0]}")
@@ -156,8 +158,35 @@ _ERROR = re.compile(
     r"there aren't any circuits|transient op started", re.IGNORECASE | re.MULTILINE)
 
 
+# lines among those that name the cause rather than the place
+_CAUSE = re.compile(r"could not find|unknown|no such|unable to open|can't open|cannot open|undefined|too (few|many)|"
+                    r"is not a valid|is not available|timestep too small|error:", re.IGNORECASE)
+_PLACE = re.compile(r"^\s*error on line \d+", re.IGNORECASE)
+
+
 def log_errors(text):
     return [line.strip() for line in text.splitlines() if _ERROR.search(line)]
+
+
+def log_error(text):
+    """The line of an ngspice log that names why the run failed, with the statement it failed on.
+
+    ngspice writes "Error on line N or its substitute:", then the statement, then the cause, and a
+    generic complaint about the netlist after that, so neither the first nor the last line says it.
+    """
+    lines = text.splitlines()
+    errors = [(number, line.strip()) for number, line in enumerate(lines) if _ERROR.search(line)]
+    if not errors:
+        return None
+    causes = [(number, line) for number, line in errors if _CAUSE.search(line) and not _PLACE.search(line)]
+    number, line = (causes or errors)[0]
+    places = [place for place, text in errors if _PLACE.search(text) and place < number]
+    if places and places[-1] + 1 < len(lines):
+        statement = " ".join(lines[places[-1] + 1].split())
+        statement = statement if len(statement) <= 120 else statement[:117] + "..."
+        if statement and statement != line:
+            return f"{line} ({lines[places[-1]].strip().rstrip(':')}: {statement})"
+    return line
 
 
 def run_ngspice(deck, folder, outputs, environment=None):
@@ -179,9 +208,9 @@ def run_ngspice(deck, folder, outputs, environment=None):
 
     # errors, exit status and outputs
     text = log.read_text(errors="replace")
-    errors = log_errors(text)
-    if errors:
-        raise BenchError(f"ngspice: {errors[0]} (see {log})")
+    error = log_error(text)
+    if error:
+        raise BenchError(f"ngspice: {error} (see {log})")
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode} (see {log})")
     missing = [str(output) for output in outputs if not Path(output).is_file()]
@@ -399,37 +428,128 @@ def run_bench(name, folder, dut, models, conditions, codes, netlists=NETLISTS, e
     return figures | {"bias_code": bias_code, "rtap_code": rtap_code}
 
 
-def run_folder(name, corner, conditions, runs=RUNS):
+def subcircuits(text):
+    """The ports of every .subckt of a netlist, by the cell's name in lower case."""
+    statements = []
+    for line in text.splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+    found = {}
+    for statement in statements:
+        words = statement.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            ports = []
+            for word in words[2:]:
+                if "=" in word or word.lower() == "params:":
+                    break
+                ports.append(word)
+            found[words[1].lower()] = ports
+    return found
+
+
+def cell_ports(table=devices.TABLE):
+    """The cell and its ports in the order of the device table, which the benches' DUT symbol has."""
+    loaded = devices.load(table)
+    return loaded["cell"], list(loaded["ports"])
+
+
+def check_dut(path, cell, ports):
+    """Refuse a DUT netlist that holds no .subckt of the cell with exactly these ports in this order."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"the DUT netlist {path} does not exist")
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"cannot read the DUT netlist {path}: {error}") from None
+    found = subcircuits(text).get(cell.lower())
+    if found is None:
+        raise BenchError(f"the DUT netlist {path} holds no .subckt {cell}")
+    if [port.lower() for port in found] != [port.lower() for port in ports]:
+        raise BenchError(f"the DUT netlist {path} has the ports {' '.join(found)} on .subckt {cell}, "
+                         f"not {' '.join(ports)}")
+    return path
+
+
+def check_inputs(names, dut, models=(), netlists=NETLISTS, table=devices.TABLE):
+    """Check what the runs of the benches names need before any run folder is emptied: ngspice, the
+    DUT netlist, the corner model files and the bench netlists."""
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not installed or not on PATH")
+    check_dut(dut, *cell_ports(table))
+    for path in models:
+        corners.check_models(path)
+    for name in dict.fromkeys(names):
+        if name not in BENCHES:
+            raise BenchError(f"unknown bench {name}; the benches are {', '.join(BENCHES)}")
+        path = Path(netlists, f"{name}.spice")
+        if not path.is_file():
+            raise BenchError(f"the bench netlist {path} does not exist (make benches writes it)")
+
+
+def run_folder(name, corner, conditions, runs=RUNS, dut=None):
     """The run folder of a bench, corner and set of conditions, emptied for a new run.
 
+    With a DUT netlist given, the folders of each netlist lie apart, under a folder named for it.
     Each combination keeps only its last run, so build/runs holds one folder for each.
     """
     key = "_".join(f"{key}{value}" for key, value in sorted(conditions.items()))
-    folder = Path(runs, corner, f"{name}_{key}" if key else name)
+    place = Path(runs, project.netlist_key(dut), corner) if dut is not None else Path(runs, corner)
+    folder = place / (f"{name}_{key}" if key else name)
     if folder.is_dir():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     return folder
 
 
-def corner_setup(name, corner, conditions, folder=None, limits=corners.LIMITS, models=corners.MODELS):
+def corner_setup(name, corner, conditions, folder=None, limits=corners.LIMITS, models=corners.MODELS, dut=None,
+                 runs=RUNS):
     """Run folder, models file and conditions of a batch run at a corner of the limits file."""
     table = corners.read_corners(limits)
     if corner not in table:
-        raise BenchError(f"{limits} has no corner {corner}")
+        raise BenchError(f"{limits} has no corner {corner}; its corners are {', '.join(table)}")
     entry = table[corner]
     if folder is None:
-        folder = run_folder(name, corner, conditions)
+        folder = run_folder(name, corner, conditions, runs, dut)
     Path(folder).mkdir(parents=True, exist_ok=True)
     values = {"vdd": f"{entry.vdd:g}", "temperature": f"{entry.temp:g}"} | dict(conditions)
     return Path(folder), Path(models, f"{corner}.spice"), values
 
 
 def run_corner(name, corner, dut, conditions, codes, folder=None, limits=corners.LIMITS,
-               models=corners.MODELS, netlists=NETLISTS):
-    """Batch run of bench NAME at a corner of the limits file, in a run folder of its own."""
-    folder, models, values = corner_setup(name, corner, conditions, folder, limits, models)
+               models=corners.MODELS, netlists=NETLISTS, runs=RUNS):
+    """Batch run of bench NAME at a corner of the limits file, in a run folder of its own.
+
+    The inputs are checked before the run folder of the case is emptied.
+    """
+    if corner not in corners.read_corners(limits):
+        raise BenchError(f"{limits} has no corner {corner}")
+    check_inputs([name], dut, [Path(models, f"{corner}.spice")], netlists)
+    check_conditions(conditions)
+    trim.code_bits(*codes)
+    folder, models, values = corner_setup(name, corner, conditions, folder, limits, models, dut, runs)
     return run_bench(name, folder, dut, models, values, codes, netlists, spiceinit(folder))
+
+
+def brief(figures):
+    """The figures of a run on one line, without its trim codes."""
+    return ", ".join(f"{key} {value:.4g}" for key, value in figures.items() if key not in ("bias_code", "rtap_code"))
+
+
+class Progress:
+    """One line for each finished run: how many of all, the minutes since the start, and what it gave."""
+
+    def __init__(self, total, stream=None):
+        self.total, self.stream = total, stream or sys.stdout
+        self.count, self.start, self.lock = 0, time.monotonic(), threading.Lock()
+
+    def __call__(self, text):
+        with self.lock:
+            self.count += 1
+            minutes = (time.monotonic() - self.start) / 60
+            print(f"[{self.count}/{self.total} {minutes:.1f} min] {text}", file=self.stream, flush=True)
 
 
 def print_figures(figures, stream=None):
@@ -445,8 +565,8 @@ def _setting(text):
     return key.strip(), value.strip()
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m inigm.runner", description="the batch runner of the benches",
+def main(argv=None, prog="python3 -m inigm.runner"):
+    parser = argparse.ArgumentParser(prog=prog, description="the batch runner of the benches",
                                      epilog="Paths given are taken from the folder the command starts in, "
                                             "defaults from the checkout's root.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -456,8 +576,8 @@ def main(argv=None):
     make.add_argument("--out", type=project.given, default=None, help=f"default {NETLISTS}")
     run = commands.add_parser("run", help="run one bench at one corner")
     run.add_argument("name", choices=BENCHES)
-    run.add_argument("--corner", default="tt")
-    run.add_argument("--dut", type=project.given, required=True)
+    run.add_argument("--corner", default="tt", help="a corner of the specification, default tt")
+    run.add_argument("--dut", type=project.given, required=True, help="the DUT netlist, which holds .subckt csa")
     codes = run.add_mutually_exclusive_group(required=True)
     codes.add_argument("--trim", type=project.given, help="trim table, read by the corner's process and res")
     codes.add_argument("--codes", nargs=2, type=int, metavar=("BIAS", "RTAP"))
@@ -475,9 +595,10 @@ def main(argv=None):
                 print(netlist(name, args.symbol or SYMBOL, out=args.out or NETLISTS))
             return 0
         if args.trim:
-            entry = corners.read_corners().get(args.corner)
-            if entry is None:
-                raise BenchError(f"no corner {args.corner}")
+            table = corners.read_corners()
+            if args.corner not in table:
+                raise BenchError(f"no corner {args.corner}; the corners are {', '.join(table)}")
+            entry = table[args.corner]
             bias_code, rtap_code = trim.read_trim(args.trim, entry.process, entry.res)
         else:
             bias_code, rtap_code = args.codes

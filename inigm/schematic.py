@@ -251,9 +251,9 @@ def netlist(schematic=DESIGN / "csa.sch", out=NETLIST, table=None):
     log = done.stdout + done.stderr
     try:
         if done.returncode != 0:
-            raise SchematicError(f"xschem failed on {schematic} (exit {done.returncode}): {_last_line(log)}")
+            raise SchematicError(f"xschem failed on {schematic} (exit {done.returncode}): {xschem_error(log)}")
         if not out.is_file():
-            raise SchematicError(f"xschem wrote no {out}: {_last_line(log)}")
+            raise SchematicError(f"xschem wrote no {out}: {xschem_error(log)}")
         text = out.read_text()
 
         # xschem exits 0 and leaves a comment where a symbol is missing
@@ -274,9 +274,18 @@ def netlist(schematic=DESIGN / "csa.sch", out=NETLIST, table=None):
     return parsed
 
 
-def _last_line(log):
-    lines = [line for line in log.strip().splitlines() if line.strip()]
-    return lines[-1].strip() if lines else "no output"
+def xschem_error(log):
+    """The line of xschem's output that names its error, else its last line that is not a rule.
+
+    xschem frames its messages with lines of dashes and the schematic's path, so the last line of
+    the output names no error.
+    """
+    lines = [line.strip() for line in log.splitlines() if line.strip()]
+    for line in lines:
+        if re.search(r"\berror\b|not found|is missing|undriven|can't|cannot|couldn't", line, re.IGNORECASE):
+            return line
+    plain = [line for line in lines if not re.match(r"-{3,}", line)]
+    return plain[-1] if plain else "no output"
 
 
 def parse_netlist(text):
@@ -397,8 +406,8 @@ class _Parser(argparse.ArgumentParser):
         self.exit(2, f"schematic: {message}\n")
 
 
-def main(argv=None):
-    parser = _Parser(prog="python3 -m inigm.schematic",
+def main(argv=None, prog="python3 -m inigm.schematic"):
+    parser = _Parser(prog=prog,
                      description="draw the xschem schematic and symbol of the CSA from its device table",
                      epilog="Paths given are taken from the folder the command starts in, defaults from the "
                             "checkout's root.")

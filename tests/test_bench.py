@@ -49,10 +49,12 @@ def models(tmp_path_factory):
 
 @pytest.fixture
 def project(tmp_path, netlists):
-    """A project root for the bench command, with a trim table and the bench netlists."""
+    """A project root for the bench command, with a trim table, the device table and the bench netlists."""
     root = tmp_path / "project"
     (root / "trim").mkdir(parents=True)
     shutil.copy(CASES / "bench_trim.csv", root / "trim/csa.csv")
+    (root / "design/csa").mkdir(parents=True)
+    shutil.copy(TABLE, root / "design/csa/sizes.yaml")
     shutil.copytree(netlists, root / "build/benches")
     return root
 

@@ -132,6 +132,9 @@ def test_judge_marks_runs_missing_and_figures_missing(rows):
 
 # runs with a stand-in for the bench runner
 
+STANDIN = "* stand-in\n.subckt csa in out vdd vss high_gain fast bias0 bias1 bias2 bias3 rtap0 rtap1\n.ends csa\n"
+
+
 def fake_bench(figures, failing=()):
     def run(name, folder, dut, models, conditions, codes, environment=None):
         assert Path(folder).is_dir() and Path(models).is_file() and Path(environment["SPICE_USERINIT_DIR"]).is_dir()
@@ -154,7 +157,7 @@ FIGURES = {
 def ran(rows, tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(runner, "run_bench", fake_bench(FIGURES, failing={("loop", "100")}))
     dut = tmp_path / "csa.spice"
-    dut.write_text("* stand-in\n")
+    dut.write_text(STANDIN)
     chosen = crossings.choose(crossings.points(LIMITS), ["ss"], ["high", "low"])
     codes = {point.key: (9, 0) for point in chosen}
     results = crossings.run_points(chosen, rows, codes, dut, 3, tmp_path / "runs")
@@ -215,7 +218,7 @@ def test_a_stretch_row_is_never_kept_as_a_binding_row(rows, tmp_path, monkeypatc
     figures = dict(FIGURES) | {"supply": lambda c: {"idd_ua": 100.0, "psrr_db": 8.0}}
     monkeypatch.setattr(runner, "run_bench", fake_bench(figures, failing={("noise", "0")}))
     dut = tmp_path / "csa.spice"
-    dut.write_text("* stand-in\n")
+    dut.write_text(STANDIN)
     chosen = crossings.choose(crossings.points(LIMITS), ["ss"], ["high"])
     codes = {point.key: (9, 0) for point in chosen}
     results = crossings.run_points(chosen, rows, codes, dut, 2, tmp_path / "runs")
@@ -247,7 +250,7 @@ def test_a_run_that_crashes_is_an_error_of_that_run(rows, tmp_path, monkeypatch)
         raise PermissionError(f"cannot write {folder}")
     monkeypatch.setattr(runner, "run_bench", crash)
     dut = tmp_path / "csa.spice"
-    dut.write_text("* stand-in\n")
+    dut.write_text(STANDIN)
     chosen = crossings.points(LIMITS)[:1]
     results = crossings.run_points(chosen, rows, {chosen[0].key: (9, 0)}, dut, 2, tmp_path / "runs")
     assert all("PermissionError" in str(outcome) for outcome in results[chosen[0]].values())
@@ -256,7 +259,7 @@ def test_a_run_that_crashes_is_an_error_of_that_run(rows, tmp_path, monkeypatch)
 def test_a_partial_run_writes_no_kept_rows_and_fails_on_an_error(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(runner, "run_bench", fake_bench(FIGURES, failing={("supply", "0")}))
     dut = tmp_path / "csa.spice"
-    dut.write_text("* stand-in\n")
+    dut.write_text(STANDIN)
     common = ["--dut", str(dut), "--runs", str(tmp_path / "runs"), "--process", "ss", "--passives", "high"]
     assert crossings.main([*common, "--rows", "tail,supply_current"]) == 1
     assert crossings.main([*common, "--rows", "tail", "--out", str(tmp_path / "x.rst")]) == 0

@@ -1,0 +1,5 @@
+import sys
+
+from inigm.cli import main
+
+sys.exit(main())

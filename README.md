@@ -19,16 +19,20 @@ are in `trim/csa.csv`.
 
 | Command | What it does |
 |---|---|
-| `make run` | builds the schematic netlist and the bench netlists, runs every bench that the specification's rows need at tt, and prints each figure beside its limit |
-| `make test` | builds everything from source, runs pytest and `signoff run signoff/csa.toml`, then prints `signoff/pending` |
+| `make run` | the main job: builds the schematic netlist and the bench netlists, runs every bench that the specification's rows need at tt, and prints each figure beside its limit |
+| `make test` | the tests: builds everything from source, runs pytest and `signoff run signoff/csa.toml`, then prints `signoff/pending` |
 | `make crossings` | runs every bench case at the 36 corner points of the specified ranges on the extracted netlist and writes `doc/crossings.rst`; outside CI, about 20 minutes on six cores (run of 2026-12-22 17:19 UTC) |
-| `make margins` | runs the operating points of `doc/margins.rst`, the saturation margin of every MOS device at the two points where headroom is least; outside CI, under a minute |
+| `make margins` | runs the operating points of the saturation margin of every MOS device at the two points where headroom is least, and writes the committed `doc/margins.rst` over; outside CI, under a minute |
 
-Both commands do their own set-up. They create the virtual environment `.venv` with the packages
-of `pyproject.toml` (again whenever that file changes) and the folder `$HOME/.xschem` that xschem
-needs, so a fresh clone needs nothing typed before them. The tools below must be on PATH, and
-`$PDK_ROOT` must hold sky130A. `.ci/run` installs the Debian packages it lacks and calls
-`make test`. Each stage of `make` prints its time.
+`make run` and `make test` do all set-up themselves. They create the virtual environment `.venv`
+with the packages of `pyproject.toml` (again whenever that file changes) and the folder
+`$HOME/.xschem` that xschem needs, so a fresh clone needs nothing typed before them. The tools
+below must be on PATH, and `$PDK_ROOT` must hold sky130A. The corner model files in `build/models`
+name the kit's files, so `make` writes them again whenever `PDK_ROOT` changes, and a run refuses a
+model file that was written under another `PDK_ROOT`. `.ci/run` installs the Debian packages it
+lacks and calls `make test`. Each stage of `make` prints its time. `JOBS` sets how many ngspice
+runs `make run`, `make test` (signoff's `-j`) and `make crossings` start at a time, one thread
+each; it defaults to the cores that `nproc` gives, for example `make run JOBS=2`.
 
 `make run` judges the schematic netlist `build/csa/csa.spice`, which has none of the wiring of the
 layout. The figures that are signed off are those of the extracted netlist, and the schematic
@@ -38,17 +42,28 @@ extracted netlist). A row that the schematic misses is printed as UNMET, and `ma
 only when a bench cannot run. `inigm run --dut build/extracted/csa.spice` judges the netlist that
 `signoff extract signoff/csa.toml` writes, and `--corner ss` or `--corner ff` another corner.
 
-`python3 -m inigm.margins POINT` (also `inigm margins`) runs a plain operating point of the
-schematic netlist at a corner point named as in the crossings, such as `ff_low_1v62_100c`, and
-writes an RST table of the saturation margin |V_DS| - |V_dsat| of every MOS device of the table,
-at the trim table's bias code or at each code of `--codes`. Switches, inverters, MOS capacitors,
-diodes and the lower devices of a stack are listed but not judged. Each run has its own folder
-`build/margins/POINT_codeN/`, and the command fails when a run does not give every device's figures.
+`inigm margins POINT` runs a plain operating point of the schematic netlist at a corner point
+named as in the crossings, such as `ff_low_1v62_100c`, and writes an RST table of the saturation
+margin |V_DS| - |V_dsat| of every MOS device of the table, at the trim table's bias code or at
+each code of `--codes`. A point outside the specified ranges of supply and temperature is refused
+unless `--outside-ranges` is given. Switches, inverters, MOS capacitors, diodes and the lower
+devices of a stack are listed but not judged. Each run has its own folder
+`build/margins/NETLIST/POINT_codeN/`, and the command fails when a run does not give every
+device's figures.
 
-`inigm` and `python3 -m inigm.*` work from any folder of the checkout. Paths given on their command
-line are taken from the folder they start in, and their defaults from the checkout's root. Each
-bench run has its own folder under `build/runs/CORNER/`, one for each bench and set of conditions,
-emptied before the next run of the same case; a failing bench names its folder.
+`inigm` is on PATH only inside the virtual environment (after `. .venv/bin/activate`, or as
+`.venv/bin/inigm`); `.venv/bin/python -m inigm` is the same command, and `inigm COMMAND --help`
+describes each command. The modules also run as `python3 -m inigm.runner`, `inigm.crossings` and
+so on. They work from any folder of the checkout. Paths given on their command line are taken from
+the folder they start in, and their defaults from the checkout's root. `inigm run` prints a line
+for each bench case as it ends. Each bench run has its own folder under
+`build/runs/NETLIST/CORNER/`, one for each bench and set of conditions, where NETLIST names the DUT
+netlist by its path (`build_csa_csa` for the schematic, `build_extracted_csa` for the extracted
+netlist), so runs of two netlists never replace each other. A folder is emptied before the next
+run of the same case, and only after the inputs have been checked: the DUT netlist must hold a
+`.subckt csa` with the ports of the device table, and ngspice, the model files and the bench
+netlists must be there. A failing bench names its folder and the line of the ngspice or xschem
+log that names the error.
 
 ## Tools
 
