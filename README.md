@@ -21,7 +21,7 @@ are in `trim/csa.csv`.
 |---|---|
 | `make run` | the main job: builds the schematic netlist and the bench netlists, runs every bench that the specification's rows need at tt, and prints each figure beside its limit |
 | `make test` | the tests: builds everything from source, runs pytest and `signoff run signoff/csa.toml`, then prints `signoff/pending` |
-| `make crossings` | runs every bench case at the 36 corner points of the specified ranges on the extracted netlist and writes `doc/crossings.rst`; outside CI, about 20 minutes on six cores (run of 2026-12-22 17:19 UTC) |
+| `make crossings` | runs every bench case at the 36 corner points of the specified ranges on the extracted netlist and writes `doc/crossings.rst`; outside CI, 19.7 minutes on six cores in the run of 2026-12-22 17:19 UTC |
 | `make margins` | runs the operating points of the saturation margin of every MOS device at the two points where headroom is least, and writes the committed `doc/margins.rst` over; outside CI, under a minute |
 
 `make run` and `make test` do all set-up themselves. They create the virtual environment `.venv`
@@ -38,8 +38,13 @@ each; it defaults to the cores that `nproc` gives, for example `make run JOBS=2`
 layout. The figures that are signed off are those of the extracted netlist, and the schematic
 alone is less stable: it lacks the 28 fF of wiring on the high-impedance node `hz`, so its phase
 margin at C_D = 30 fF is lower than the extracted netlist's (see doc/csa.rst, Schematic and
-extracted netlist). A row that the schematic misses is printed as UNMET, and `make run` fails
-only when a bench cannot run. `inigm run --dut build/extracted/csa.spice` judges the netlist that
+extracted netlist). The schematic's ENC at tt is higher too, 76.5 e against 65.2 e on the
+extracted netlist, although its step for 160 aC is larger (31.5 against 28.5 mV). Its loop crosses
+over at 100.6 against 49.8 MHz, and its output noise from 10 kHz to 1 GHz is 2.42 against 1.86 mV
+rms, all of the excess lying above 50 MHz (noise, pulse and loop benches at tt, code 8,
+C_D = 50 fF, high gain, fast mode, runs of 2026-12-22 21:19 UTC on the netlist of
+`signoff extract` of 21:15 UTC). A row that the schematic misses is printed as UNMET, and
+`make run` fails only when a bench cannot run. `inigm run --dut build/extracted/csa.spice` judges the netlist that
 `signoff extract signoff/csa.toml` writes, and `--corner ss` or `--corner ff` another corner.
 
 `inigm margins POINT` runs a plain operating point of the schematic netlist at a corner point
