@@ -35,7 +35,15 @@ def kind(model):
 
 
 def load(path=TABLE):
-    """The device table, checked: every device named once, every terminal on a net, sizes positive."""
+    """The device table, checked: every device named once, every terminal on a net, sizes positive.
+
+    Every net that is not a port must reach two devices or more, and must have a DC path: a net
+    that only MOS gates and capacitor plates touch fails. Both rules count the table's own
+    entries, so the fingers of a MOS and the segments of a resistor are one device. The drain and
+    source of a MOS whose drain and source share a net are the plate of a MOS capacitor, as is its
+    bulk on that net; so is a resistor's body terminal, which the kit's model reaches only through
+    capacitance.
+    """
     try:
         table = yaml.safe_load(Path(path).read_text())
     except (OSError, yaml.YAMLError) as error:
@@ -76,9 +84,10 @@ def load(path=TABLE):
             raise TableError(f"{path}: device {name} has a fractional nf")
 
     # fingers and segments
-    named = {net for device in table["devices"] for net in device["nets"].values()}
+    entries = table["devices"]
+    named = {net for device in entries for net in device["nets"].values()}
     expanded, inner = [], set()
-    for device in table["devices"]:
+    for device in entries:
         parts = expand(device, path)
         inner |= {net for part in parts for net in part["nets"].values()} - set(device["nets"].values())
         expanded += parts
@@ -93,7 +102,42 @@ def load(path=TABLE):
     used = {net for device in expanded for net in device["nets"].values()}
     if missing := [port for port in ports if port not in used]:
         raise TableError(f"{path}: ports {', '.join(missing)} reach no device")
+
+    check_nets(entries, ports, path)
     return table
+
+
+def check_nets(entries, ports, path="the table"):
+    """Every net that is not a port reaches two devices or more and has a DC path."""
+    terminals = {}
+    for device in entries:
+        for terminal, net in device["nets"].items():
+            terminals.setdefault(net, []).append((device, terminal))
+
+    for net, touching in terminals.items():
+        if net in ports:
+            continue
+        names = {device["name"] for device, _ in touching}
+        if len(names) == 1:
+            ends = [terminal for _, terminal in touching]
+            raise TableError(f"{path}: net {net} reaches only device {names.pop()}, "
+                             f"at terminal{'s' if len(ends) > 1 else ''} {', '.join(ends)}")
+        if all(plate(device, terminal) for device, terminal in touching):
+            ends = ", ".join(f"{device['name']} {terminal}" for device, terminal in touching)
+            raise TableError(f"{path}: net {net} has no DC path, only gates and capacitor plates touch it ({ends})")
+
+
+def plate(device, terminal):
+    """Whether a terminal reaches its net only through capacitance."""
+    device_kind = kind(device["model"])
+    nets = device["nets"]
+    if device_kind == "cap":
+        return True
+    if device_kind == "res":
+        return terminal == "b"
+    if device_kind == "fet":
+        return terminal == "g" or (nets["d"] == nets["s"] and nets[terminal] == nets["d"])
+    return False
 
 
 def expand(device, path="the table"):

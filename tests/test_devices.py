@@ -16,6 +16,8 @@ def write(tmp_path, table):
 
 
 RESISTOR = {"name": "R1", "model": "res_high_po_0p35", "nets": {"p": "out", "n": "vss", "b": "vss"}, "l": 6}
+PFET = {"name": "MP1", "model": "pfet_01v8_lvt", "nets": {"d": "out", "g": "in", "s": "vss", "b": "vss"},
+        "w": 1, "l": 0.35}
 
 
 @pytest.fixture
@@ -55,11 +57,25 @@ def test_spice_line_keeps_the_kit_terminal_order(small):
     (lambda t: t["devices"][1]["nets"].update(top="in put"), "bad net name"),
     (lambda t: t["ports"].append("rtap9"), "rtap9 reach no device"),
     (lambda t: t.pop("cell"), "names no cell"),
+    (lambda t: t["devices"][0]["nets"].update(d="out2"), "net out2 reaches only device MN1, at terminal d"),
+    (lambda t: t["devices"][0]["nets"].update(g="in2"), "net in2 reaches only device MN1, at terminal g"),
+    (lambda t: t["devices"][0]["nets"].update(g="float") or t["devices"].append(
+        dict(PFET, nets=dict(PFET["nets"], g="float"))), r"net float has no DC path.*\(MN1 g, MP1 g\)"),
+    (lambda t: t["devices"][0]["nets"].update(g="float") or t["devices"].append(
+        dict(PFET, nets={"d": "float", "g": "out", "s": "float", "b": "vss"})), "net float has no DC path"),
 ])
 def test_garbled_table_fails(tmp_path, small, change, message):
     change(small)
     with pytest.raises(devices.TableError, match=message):
         devices.load(write(tmp_path, small))
+
+
+@pytest.mark.parametrize("change", [
+    lambda t: t["ports"].append("bias") or t["devices"][0]["nets"].update(g="bias"),
+], ids=["port_on_one_device"])
+def test_good_table_loads(tmp_path, small, change):
+    change(small)
+    devices.load(write(tmp_path, small))
 
 
 def test_missing_or_unreadable_table_fails(tmp_path):
