@@ -1,4 +1,6 @@
 import argparse
+import functools
+import math
 import re
 import sys
 from pathlib import Path
@@ -6,6 +8,7 @@ from pathlib import Path
 import yaml
 
 from inigm import project
+from inigm.kit import KitError, kit_file
 
 TERMINALS = {
     "fet": ("d", "g", "s", "b"),
@@ -16,6 +19,10 @@ TERMINALS = {
 PARAMETERS = {"fet": ("w", "l", "nf"), "res": ("l",), "cap": ("w", "l"), "pnp": ()}
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
 TABLE = Path("design/csa/sizes.yaml")
+MOS = re.compile(r"[np]fet_01v8(_lvt)?")
+MOS_MODELS = "libs.tech/combined/continuous/models_fet.spice"
+# ngspice 45 takes a size within about a part in 1e7 of a bin edge as on the edge
+EDGE = 1e-7
 
 
 class TableError(ValueError):
@@ -23,7 +30,7 @@ class TableError(ValueError):
 
 
 def kind(model):
-    if re.fullmatch(r"[np]fet_01v8(_lvt)?", model):
+    if MOS.fullmatch(model):
         return "fet"
     if re.fullmatch(r"res_(x)?high_po_0p35", model):
         return "res"
@@ -43,6 +50,9 @@ def load(path=TABLE):
     source of a MOS whose drain and source share a net are the plate of a MOS capacitor, as is its
     bulk on that net; so is a resistor's body terminal, which the kit's model reaches only through
     capacitance.
+
+    Each MOS must lie in a bin of the kit's model at its length and the width of one finger, as
+    ngspice picks bins: lmin <= l < lmax and wmin <= w / nf < wmax.
     """
     try:
         table = yaml.safe_load(Path(path).read_text())
@@ -104,6 +114,9 @@ def load(path=TABLE):
         raise TableError(f"{path}: ports {', '.join(missing)} reach no device")
 
     check_nets(entries, ports, path)
+    for device in entries:
+        if kind(device["model"]) == "fet":
+            check_size(device, path)
     return table
 
 
@@ -138,6 +151,75 @@ def plate(device, terminal):
     if device_kind == "fet":
         return terminal == "g" or (nets["d"] == nets["s"] and nets[terminal] == nets["d"])
     return False
+
+
+def check_size(device, path="the table"):
+    """A MOS whose length and finger width lie in a bin of the kit's model."""
+    name, model = device["name"], device["model"]
+    length, width = device["l"], device["w"] / int(device.get("nf", 1))
+    try:
+        models = kit_file(MOS_MODELS)
+    except KitError as error:
+        raise TableError(f"{path}: cannot check device {name} against the kit's bins: {error}") from None
+    bins = mos_bins(models).get(model)
+    if not bins:
+        raise TableError(f"{path}: device {name}: {models} has no bins of {model}")
+
+    if any(inside(length, *lengths) and inside(width, *widths) for lengths, widths in bins):
+        return
+    shortest = min(lengths[0] for lengths, _ in bins)
+    narrowest = min(widths[0] for _, widths in bins)
+    if not inside(length, shortest, math.inf) or not inside(width, narrowest, math.inf):
+        raise TableError(f"{path}: device {name} ({model}, l {length:g} um, finger w {width:g} um) is below "
+                         f"the kit's minimum for {model}, l {shortest:g} um and finger w {narrowest:g} um")
+    raise TableError(f"{path}: device {name}: no bin of the kit's {model} holds l {length:g} um "
+                     f"and finger w {width:g} um")
+
+
+def inside(value, low, high):
+    """low <= value < high, a value within EDGE of an edge counting as on it."""
+    return ((value > low or math.isclose(value, low, rel_tol=EDGE))
+            and value < high and not math.isclose(value, high, rel_tol=EDGE))
+
+
+@functools.lru_cache
+def mos_bins(path):
+    """The bins of each MOS model in a kit models file, as ((lmin, lmax), (wmin, wmax)) in um."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error}") from error
+
+    # cards, continuation lines joined
+    cards = []
+    for number, line in enumerate(lines, 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and cards:
+            cards[-1][1] += " " + line[1:]
+        else:
+            cards.append([number, line])
+
+    # model cards of each MOS subcircuit, binned in metres; the kit's scale of 1u reads the table's sizes as um
+    bins, model = {}, None
+    for number, card in cards:
+        words = card.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            name = words[1].removeprefix("sky130_fd_pr__")
+            model = name if MOS.fullmatch(name) else None
+        elif keyword == ".ends":
+            model = None
+        elif keyword == ".model" and model:
+            found = {key.lower(): value
+                     for key, value in re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([^\s{}]+)(?=\s|$)", card, re.I)}
+            try:
+                lmin, lmax, wmin, wmax = (float(found[key]) * 1e6 for key in ("lmin", "lmax", "wmin", "wmax"))
+            except (KeyError, ValueError):
+                raise TableError(f"{path}:{number}: cannot read the bin of a {model} model card") from None
+            bins.setdefault(model, []).append(((lmin, lmax), (wmin, wmax)))
+    return {name: tuple(model_bins) for name, model_bins in bins.items()}
 
 
 def expand(device, path="the table"):

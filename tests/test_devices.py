@@ -63,6 +63,11 @@ def test_spice_line_keeps_the_kit_terminal_order(small):
         dict(PFET, nets=dict(PFET["nets"], g="float"))), r"net float has no DC path.*\(MN1 g, MP1 g\)"),
     (lambda t: t["devices"][0]["nets"].update(g="float") or t["devices"].append(
         dict(PFET, nets={"d": "float", "g": "out", "s": "float", "b": "vss"})), "net float has no DC path"),
+    (lambda t: t["devices"].append(dict(PFET, l=0.34)),
+     r"device MP1 \(pfet_01v8_lvt, l 0.34 um, finger w 1 um\) is below the kit's minimum for pfet_01v8_lvt, "
+     r"l 0.35 um and finger w 0.42 um"),
+    (lambda t: t["devices"][0].update(w=0.82, nf=2), "device MN1 .* finger w 0.41 um.* below the kit's minimum"),
+    (lambda t: t["devices"].append(dict(PFET, l=20.2)), "no bin of the kit's pfet_01v8_lvt holds l 20.2 um"),
 ])
 def test_garbled_table_fails(tmp_path, small, change, message):
     change(small)
@@ -72,10 +77,31 @@ def test_garbled_table_fails(tmp_path, small, change, message):
 
 @pytest.mark.parametrize("change", [
     lambda t: t["ports"].append("bias") or t["devices"][0]["nets"].update(g="bias"),
-], ids=["port_on_one_device"])
+    lambda t: t["devices"].append(PFET),
+    lambda t: t["devices"].append(dict(PFET, l=2, w=0.42)),
+], ids=["port_on_one_device", "kit_minimum_l", "bin_edges"])
 def test_good_table_loads(tmp_path, small, change):
     change(small)
     devices.load(write(tmp_path, small))
+
+
+def test_missing_kit_fails(tmp_path, small, monkeypatch):
+    path = write(tmp_path, small)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(devices.TableError, match=r"device MN1 against the kit's bins: .*/nokit/sky130A/.*models_fet"
+                                                 r"\.spice does not exist"):
+        devices.load(path)
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(devices.TableError, match="PDK_ROOT is not set"):
+        devices.load(path)
+
+
+def test_unreadable_kit_bin_fails(tmp_path):
+    models = tmp_path / "models_fet.spice"
+    models.write_text(".subckt sky130_fd_pr__nfet_01v8 d g s b\n.model nshort_model.1 nmos\n"
+                      "+ level = 54 lmin = {lmin_nokit} lmax = 2.02E-5\n+ wmin = 7E-6 wmax = 1.01E-3\n.ends\n")
+    with pytest.raises(devices.TableError, match=":2: cannot read the bin of a nfet_01v8 model card"):
+        devices.mos_bins(models)
 
 
 def test_missing_or_unreadable_table_fails(tmp_path):

@@ -191,7 +191,7 @@ def test_missing_xschem_fails(tmp_path, monkeypatch):
 
 def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(schematic.SchematicError, match="xschemrc does not exist"):
+    with pytest.raises(schematic.SchematicError, match=r"nokit/sky130A/libs\.tech/\S+ does not exist"):
         schematic.render_text(TABLE)
 
 
