@@ -228,10 +228,11 @@ def expand(device, path="the table"):
     A resistor of several segments becomes its series segments: each segment has its own head
     resistance in the kit's models (about 1 kOhm for a res_high_po_0p35 segment at tt, from the
     difference of segments of 2 and 4 um). A MOS of nf fingers becomes nf parallel devices of
-    w/nf: the kit's models are binned by the width of a finger, and ngspice's nf parameter does
-    not pick the finger's bin (a pfet_01v8_lvt of 16 um at L = 0.5 um carries 14.3 uA with nf=4
-    and 16.6 uA as four devices of 4 um). Without this the schematic and the layout simulate
-    differently although LVS merges both and passes.
+    w/nf, the devices that Magic extracts. The kit's models are binned by the width of a finger,
+    and ngspice's nf parameter picks the finger's bin only in its HSPICE mode (ngbehavior=hsa,
+    which the benches set): without it a pfet_01v8_lvt of 16 um at L = 0.5 um carries 14.3 uA
+    with nf=4 and 16.6 uA as four devices of 4 um, with it both carry 16.6 uA. One device a finger
+    simulates alike in either mode, and LVS merges the fingers in both views.
     """
     device_kind = kind(device["model"])
     if "segments" in device and device_kind != "res":
@@ -268,11 +269,11 @@ def spice_line(device):
     model = f"sky130_fd_pr__{device['model']}"
     if device_kind == "fet":
         nf = int(device.get("nf", 1))
-        return f"X{device['name']} {nets} {model} w={device['w']:g} l={device['l']:g} nf={nf}"
+        return f"X{device['name']} {nets} {model} w={device['w']:.12g} l={device['l']:.12g} nf={nf}"
     if device_kind == "res":
-        return f"X{device['name']} {nets} {model} l={device['l']:g}"
+        return f"X{device['name']} {nets} {model} l={device['l']:.12g}"
     if device_kind == "cap":
-        return f"X{device['name']} {nets} {model} w={device['w']:g} l={device['l']:g}"
+        return f"X{device['name']} {nets} {model} w={device['w']:.12g} l={device['l']:.12g}"
     return f"X{device['name']} {nets} {model}"
 
 
