@@ -17,7 +17,7 @@ endef
 
 .NOTPARALLEL: run test crossings
 
-.PHONY: run test setup build schematic netlist benches models layout pytest signoff crossings margins pending clean
+.PHONY: run test setup build schematic netlist benches models layout pytest signoff crossings margins worst pending clean
 
 run: setup netlist benches models
 	$(call timed,run,$(PYTHON) -m inigm.cli run --corner tt -j $(JOBS))
@@ -84,6 +84,10 @@ crossings: setup build
 # the saturation margins of doc/margins.rst, at the two points where headroom is least; outside CI
 margins: setup netlist
 	$(call timed,margins,$(PYTHON) -m inigm.margins ff_low_1v62_100c ss_high_1v62_0c --codes 3 7 9 15 --out doc/margins.rst)
+
+# the worst figure of each row of doc/worst.rst, from doc/crossings.csv and the last signoff report; outside CI
+worst: setup
+	$(call timed,worst,$(PYTHON) -m inigm.worst)
 
 pending:
 	@echo "signoff/pending, the items not met or not built yet:"

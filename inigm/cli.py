@@ -3,7 +3,7 @@ import concurrent.futures
 import sys
 from pathlib import Path
 
-from inigm import corners, crossings, margins, project, runner, schematic, specification, trim
+from inigm import corners, crossings, margins, project, runner, schematic, specification, trim, worst
 
 DUT = Path("build/csa/csa.spice")
 TRIM = Path("trim/csa.csv")
@@ -134,6 +134,8 @@ def main(argv=None):
                                           "(also python3 -m inigm.crossings)", add_help=False)
     commands.add_parser("margins", help="saturation margins of the MOS devices from an operating point "
                                         "(also python3 -m inigm.margins)", add_help=False)
+    commands.add_parser("worst", help="the worst figure of each row over the crossings and the signoff report "
+                                      "(also python3 -m inigm.worst)", add_help=False)
     names = _corner_names()
     shown = f"one of {', '.join(names)}" if names else "a corner of the specification"
     every = commands.add_parser(
@@ -162,6 +164,8 @@ def main(argv=None):
         return crossings.main(rest, prog=prog)
     if args.command == "margins":
         return margins.main(rest, prog=prog)
+    if args.command == "worst":
+        return worst.main(rest, prog=prog)
     if rest:
         parser.error(f"unknown arguments {' '.join(rest)}")
     try:

@@ -1,0 +1,1 @@
+include = "tests/cases/worst_limits.toml"
