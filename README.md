@@ -23,6 +23,7 @@ are in `trim/csa.csv`.
 | `make test` | the tests: builds everything from source, runs pytest and `signoff run signoff/csa.toml`, then prints `signoff/pending` |
 | `make crossings` | runs every bench case at the 36 corner points of the specified ranges on the extracted netlist and writes `doc/crossings.rst`; outside CI, 19.7 minutes on six cores in the run of 2026-12-22 17:19 UTC |
 | `make margins` | runs the operating points of the saturation margin of every MOS device at the two points where headroom is least, and writes the committed `doc/margins.rst` over; outside CI, under a minute |
+| `make worst` | writes `doc/worst.rst`, the worst figure of each row of the specification over `doc/crossings.csv` and the last signoff report, with the point where it occurs and its margin; outside CI, after `make crossings` and `make test` or `make signoff` |
 
 `make run` and `make test` do all set-up themselves. They create the virtual environment `.venv`
 with the packages of `pyproject.toml` (again whenever that file changes) and the folder
