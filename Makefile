@@ -22,9 +22,13 @@ endef
 run: setup netlist benches models
 	$(call timed,run,$(PYTHON) -m inigm.cli run --corner tt -j $(JOBS))
 
+# signoff records no time in its report, so the start of the run is stamped beside it for make worst
+SIGNOFF_RUN = started=$$(date -u '+%Y-%m-%d %H:%M UTC'); signoff run signoff/csa.toml -j $(JOBS) && \
+	echo "$$started $$(sha256sum build/signoff/csa/report.json | cut -c1-64)" > build/signoff/csa/run.txt
+
 test: setup build
 	$(call timed,pytest,$(PYTHON) -m pytest -q)
-	$(call timed,signoff,signoff run signoff/csa.toml -j $(JOBS))
+	$(call timed,signoff,$(SIGNOFF_RUN))
 	@$(MAKE) --no-print-directory pending
 
 # the venv is made again whenever pyproject.toml changes
@@ -74,7 +78,7 @@ pytest:
 	$(call timed,pytest,$(PYTHON) -m pytest -q)
 
 signoff: build
-	$(call timed,signoff,signoff run signoff/csa.toml -j $(JOBS))
+	$(call timed,signoff,$(SIGNOFF_RUN))
 
 # every bench case at the 36 corner points of the specified ranges, on the extracted netlist; outside CI
 crossings: setup build

@@ -141,3 +141,45 @@ No Finding and failing case                  Severity Outcome                   
 9  ``vsk`` floats while rtap1 = 1 (reasoned, minor    open: the charge of that node reaches ``va``     ``project:attenuator``
    not run)                                           when MP5K turns on; not simulated
 == ========================================= ======== ================================================ ==========================================================
+
+Review of the mended CSA on a clean clone
+-----------------------------------------
+
+The mended CSA was reviewed on a clean clone with an empty HOME: ``.ci/run`` passed, independent
+ngspice decks reproduced the crossings table on the extracted netlist, and every file and option
+was tried with bad inputs as a new user would try them. The figures of the cases are the
+reviewer's; the outcomes name the project's own runs.
+
+== ========================================= ================================================ ==========================================================
+No Case                                      Outcome                                          Covered by
+== ========================================= ================================================ ==========================================================
+1  No row judged the rise time over mismatch listed: the row is kept and misses in samples 11 row ``rise_time_mc_ss_high_1v62_0c`` and its pending row
+   at ss, high passives, 1.62 V, 0 C; 5 of   and 17 (5.174 and 5.022 ns, signoff run of
+   100 samples over 5 ns                     2026-12-22 21:38 UTC)
+2  Sample 395 of the pulse bench at tt at    listed beside samples 86 and 161                 pending row ``mismatch:rise_time_mc:tt_sample_395``
+   5.002 ns
+3  A drain or gate on a net that no other    fixed: the table check refuses a net that one    ``tests/test_devices.py`` (garbled tables); xschem's error
+   device touches passed the table check     device alone touches, or that only gates and     line in ``tests/test_inputs.py``
+                                             capacitor plates touch, and names net and device
+4  A length below the kit's minimum passed,  fixed: each MOS length and finger width is held  ``tests/test_devices.py``; ``tests/test_inputs.py`` (the
+   and ngspice's cause was only in the logs  to the bins of the kit's model, and a failed run ngspice line)
+                                             names the log line of its cause
+5  ``inigm run --dut README.md`` ran ngspice fixed: the DUT must hold ``.subckt csa`` with    ``tests/test_inputs.py``
+   for 20 minutes                            the table's ports before any run starts
+6  Bad inputs emptied the last run's folders fixed: every input is checked before a folder is ``tests/test_inputs.py``
+                                             emptied
+7  A changed PDK_ROOT went unnoticed         fixed: the model files name their kit library,   ``tests/test_inputs.py``; the Makefile's
+                                             make writes them again, and a run refuses a file ``build/models/pdk_root``
+                                             of another
+8  ``-j 0`` and points outside the ranges    fixed: counts below 1 fail, and ``inigm          ``tests/test_inputs.py``
+   were accepted                             margins`` refuses such a point without
+                                             ``--outside-ranges``
+9  Runs of two netlists shared a folder      fixed: run folders are keyed by netlist          ``tests/test_inputs.py``
+10 The README left set-up, PATH, JOBS and    fixed in the README                              README
+   the schematic's ENC unexplained
+11 ``inigm run`` had no description, no list fixed, with a progress line for each bench case  ``tests/test_inputs.py``
+   of corners and no progress
+12 Documents contradicted each other         fixed from the runs they name                    ``doc/csa.rst``, ``signoff/pending``
+13 No table of the worst figure of each row  fixed: ``make worst`` writes ``doc/worst.rst``,  ``tests/test_worst.py``
+                                             which doc/csa.rst includes
+== ========================================= ================================================ ==========================================================

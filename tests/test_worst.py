@@ -1,3 +1,4 @@
+import hashlib
 import re
 from pathlib import Path
 
@@ -184,3 +185,32 @@ def test_crossings_without_a_point_or_against_another_limit_fail(tmp_path, capsy
 
 def test_the_rst_table_writer_is_the_crossings_one():
     assert worst.rst_table is crossings.rst_table
+
+
+# the start of the signoff run, stamped beside its report
+
+def stamped(tmp_path, text):
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    report = folder / "report.json"
+    report.write_bytes(REPORT.read_bytes())
+    (folder / "run.txt").write_text(text)
+    return report
+
+
+def test_a_stamp_of_the_report_names_its_run(tmp_path):
+    digest = hashlib.sha256(REPORT.read_bytes()).hexdigest()
+    assert run(tmp_path, report=stamped(tmp_path, f"2026-12-22 21:14 UTC {digest}\n")) == 0
+    assert "It comes from the signoff run of 2026-12-22 21:14 UTC." in (tmp_path / "worst.rst").read_text()
+
+
+def test_a_stamp_of_another_report_names_no_run(tmp_path):
+    assert run(tmp_path, report=stamped(tmp_path, f"2026-12-22 21:14 UTC {'0' * 64}\n")) == 0
+    text = (tmp_path / "worst.rst").read_text()
+    assert "no stamp of make signoff names it" in text and "21:14" not in text
+
+
+def test_a_garbled_stamp_fails(tmp_path, capsys):
+    assert run(tmp_path, report=stamped(tmp_path, "yesterday\n")) == 1
+    assert "is not the start of a run and a sha256" in capsys.readouterr().err
+    assert not (tmp_path / "worst.rst").exists()
