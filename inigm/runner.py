@@ -164,10 +164,6 @@ _CAUSE = re.compile(r"could not find|unknown|no such|unable to open|can't open|c
 _PLACE = re.compile(r"^\s*error on line \d+", re.IGNORECASE)
 
 
-def log_errors(text):
-    return [line.strip() for line in text.splitlines() if _ERROR.search(line)]
-
-
 def log_error(text):
     """The line of an ngspice log that names why the run failed, with the statement it failed on.
 

@@ -195,7 +195,7 @@ def test_read_data(tmp_path):
     "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1e-21: trouble with node",
 ])
 def test_log_lines_that_void_a_run(line):
-    assert runner.log_errors(f"Circuit: bench\n{line}\nbinary raw file\n") == [line.strip()]
+    assert runner.log_error(f"Circuit: bench\n{line}\nbinary raw file\n") == line.strip()
 
 
 @pytest.mark.parametrize("line", [
@@ -206,7 +206,7 @@ def test_log_lines_that_void_a_run(line):
     "errors = 0 in the previous run",
 ])
 def test_log_lines_that_keep_a_run(line):
-    assert runner.log_errors(line) == []
+    assert runner.log_error(line) is None
 
 
 def test_netlists(netlists):
