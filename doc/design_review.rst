@@ -145,10 +145,10 @@ No Finding and failing case                  Severity Outcome                   
 Review of the mended CSA on a clean clone
 -----------------------------------------
 
-The mended CSA was reviewed on a clean clone with an empty HOME: ``.ci/run`` passed, independent
-ngspice decks reproduced the crossings table on the extracted netlist, and every file and option
-was tried with bad inputs as a new user would try them. The figures of the cases are the
-reviewer's; the outcomes name the project's own runs.
+The review's own account says that it ran ``.ci/run`` on a clean clone with an empty HOME,
+reproduced the crossings table on the extracted netlist with ngspice decks of its own, and tried
+every file and option with bad inputs as a new user would. Those runs were not repeated here. The
+figures of the cases are the review's; the outcomes name the project's own runs.
 
 == ========================================= ================================================ ==========================================================
 No Case                                      Outcome                                          Covered by

@@ -92,7 +92,8 @@ def run_all(corner, dut, table, jobs, limits=specification.LIMITS, runs=runner.R
     def one(bench, conditions):
         text = " ".join(f"{key}={value}" for key, value in conditions.items())
         try:
-            figures = runner.run_corner(bench, corner, dut, conditions, codes, limits=limits, runs=runs)
+            figures = runner.run_corner(bench, corner, dut, conditions, codes, limits=limits, runs=runs,
+                                        checked=True)
         except ValueError as error:
             progress(f"{bench} {text}: error: {error}")
             raise

@@ -120,23 +120,28 @@ def load(path=TABLE):
     return table
 
 
+def users(entries):
+    """Every terminal on each net, as (device name, terminal)."""
+    found = {}
+    for entry in entries:
+        for terminal, net in entry["nets"].items():
+            found.setdefault(net, []).append((entry["name"], terminal))
+    return found
+
+
 def check_nets(entries, ports, path="the table"):
     """Every net that is not a port reaches two devices or more and has a DC path."""
-    terminals = {}
-    for device in entries:
-        for terminal, net in device["nets"].items():
-            terminals.setdefault(net, []).append((device, terminal))
-
-    for net, touching in terminals.items():
+    by_name = {device["name"]: device for device in entries}
+    for net, touching in users(entries).items():
         if net in ports:
             continue
-        names = {device["name"] for device, _ in touching}
+        names = {name for name, _ in touching}
         if len(names) == 1:
             ends = [terminal for _, terminal in touching]
             raise TableError(f"{path}: net {net} reaches only device {names.pop()}, "
                              f"at terminal{'s' if len(ends) > 1 else ''} {', '.join(ends)}")
-        if all(plate(device, terminal) for device, terminal in touching):
-            ends = ", ".join(f"{device['name']} {terminal}" for device, terminal in touching)
+        if all(plate(by_name[name], terminal) for name, terminal in touching):
+            ends = ", ".join(f"{name} {terminal}" for name, terminal in touching)
             raise TableError(f"{path}: net {net} has no DC path, only gates and capacitor plates touch it ({ends})")
 
 

@@ -109,15 +109,6 @@ def check_code(code):
     return code
 
 
-def _users(entries):
-    """Every terminal on each net, as (device, terminal)."""
-    users = {}
-    for entry in entries:
-        for terminal, net in entry["nets"].items():
-            users.setdefault(net, []).append((entry["name"], terminal))
-    return users
-
-
 def roles(entries, ports):
     """The role of each MOS of the table that is not judged for saturation, by its nets.
 
@@ -131,7 +122,7 @@ def roles(entries, ports):
     if missing:
         raise MarginError(f"the table has no ports {', '.join(missing)}")
     fets = [entry for entry in entries if devices.kind(entry["model"]) == "fet"]
-    users = _users(entries)
+    users = devices.users(entries)
 
     # inverters
     inverters = {}
@@ -173,7 +164,7 @@ def series_switches(entries, found):
     by_name = {entry["name"]: entry for entry in entries}
     inputs = {entry["nets"]["d"]: entry["nets"]["g"] for entry in entries
               if found.get(entry["name"]) == "inverter" and entry["nets"]["g"] in DIGITAL}
-    users = _users(entries)
+    users = devices.users(entries)
     series = {}
     for entry in entries:
         if devices.kind(entry["model"]) != "fet" or found.get(entry["name"]):
@@ -358,18 +349,14 @@ def run_all(points, codes, rtap, modes, dut=DUT, table_path=devices.TABLE, runs=
     devices and {(point, bias code): figures, or the run's error}.
     """
     dut = Path(dut)
-    if not dut.is_file():
-        raise MarginError(f"the DUT netlist {dut} does not exist (make netlist writes it)")
     for point in points:
         for code in codes[point]:
             levels_of(code, rtap[point], modes)
     table, ports, cell = table_devices(table_path)
     try:
-        runner.check_dut(dut, cell, ports)
+        runner.check_inputs([], dut, table=table_path)
     except runner.BenchError as error:
-        raise MarginError(f"{error}; make netlist writes the netlist of {table_path} again") from None
-    if shutil.which("ngspice") is None:
-        raise MarginError("ngspice is not installed or not on PATH")
+        raise MarginError(f"{error}; make netlist writes it from {table_path}") from None
     models = crossings.write_models(points, runs)
 
     def one(point, code):

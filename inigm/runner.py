@@ -515,16 +515,18 @@ def corner_setup(name, corner, conditions, folder=None, limits=corners.LIMITS, m
 
 
 def run_corner(name, corner, dut, conditions, codes, folder=None, limits=corners.LIMITS,
-               models=corners.MODELS, netlists=NETLISTS, runs=RUNS):
+               models=corners.MODELS, netlists=NETLISTS, runs=RUNS, checked=False):
     """Batch run of bench NAME at a corner of the limits file, in a run folder of its own.
 
-    The inputs are checked before the run folder of the case is emptied.
+    The inputs are checked before the run folder of the case is emptied, unless the caller has
+    checked them for all its runs (checked).
     """
-    if corner not in corners.read_corners(limits):
-        raise BenchError(f"{limits} has no corner {corner}")
-    check_inputs([name], dut, [Path(models, f"{corner}.spice")], netlists)
-    check_conditions(conditions)
-    trim.code_bits(*codes)
+    if not checked:
+        if corner not in corners.read_corners(limits):
+            raise BenchError(f"{limits} has no corner {corner}")
+        check_inputs([name], dut, [Path(models, f"{corner}.spice")], netlists)
+        check_conditions(conditions)
+        trim.code_bits(*codes)
     folder, models, values = corner_setup(name, corner, conditions, folder, limits, models, dut, runs)
     return run_bench(name, folder, dut, models, values, codes, netlists, spiceinit(folder))
 

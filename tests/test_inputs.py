@@ -241,6 +241,7 @@ def test_sub_commands_give_their_usage_as_inigm(command, capsys):
 
 def test_run_prints_a_line_for_each_case_and_where_the_runs_are(standin, tmp_path, monkeypatch, capsys):
     def fake(name, corner, dut, conditions, codes, **keywords):
+        assert keywords["checked"]
         return {"idd_ua": 120.0, "psrr_db": 9.0} if name == "supply" else {}
 
     monkeypatch.setattr(runner, "run_corner", fake)
