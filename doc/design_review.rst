@@ -84,9 +84,9 @@ No Finding and failing case                  Severity Outcome                   
 3  Few trim codes meet both the supply       serious  open: the trim search must take it up; at the    ``project:trim``
    current and the rise time at ff, 100 C             CI corners codes 7, 8 and 9 hold
    (only code 2 at ff)
-4  The attenuator sinks at most its bias of  moderate listed as a departure in ``doc/csa.rst``;        ``project:attenuator``
-   about 0.4 nA, so an opposite charge                open as a design item
-   settles in 351 ns (tt) to 734 ns; a
+4  The attenuator sinks at most its bias of  moderate listed as a departure in ``doc/csa.rst``;        ``project:attenuator``; ``doc/csa.rst``, section Ports
+   about 0.4 nA, so an opposite charge                open as a design item; the wait after a change
+   settles in 351 ns (tt) to 734 ns; a                from high to low gain is documented
    change from high to low gain takes 2.9 us
 5  Folding sources at the edge of            moderate fixed: the PMOS cascode bias is 0.1 V lower      rows ``rise_time`` and ``output_step``; margins of 65 to
    saturation (17 mV at ss, -4 mV at ff               (MPBC 4 um long)                                 108 mV at tt, ss, ff and ff at 100 C in the team's own
